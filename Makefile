@@ -1,0 +1,2 @@
+BUILD ?= build
+include rtl/testmode.mk

@@ -1,0 +1,34 @@
+ferrule error amplifier in the regulator
+.include cells/ferrule.spice
+* tail headroom at the operating point, 10 mA out
+.param vdd=1.75 iload=10m
+
+vin vin 0 dc {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 10k
+iib vin ibias 5u
+rib vin ibias 20Meg
+vt0 trim0 0 0
+vt1 trim1 0 0
+vbo bulk_off 0 0
+vs0 sink0 0 0
+vs1 sink1 0 0
+vs2 sink2 0 0
+xdut vin 0 vout vref ibias trim0 trim1 bulk_off sink0 sink1 sink2 pgood ferrule
+cout vout esr_node 1u
+resr esr_node 0 0.1
+iload vout 0 {iload}
+
+.control
+set num_threads=1
+save all @m.xdut.xea.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+op
+let tail_vsd = v(vin) - v(xdut.xea.tail)
+let vdsat = abs(@m.xdut.xea.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_v = tail_vsd - vdsat
+let offset_mv = (v(xdut.fb) - v(vref))*1e3
+echo "tail_vsd_v = $&tail_vsd"
+echo "tail_margin_v = $&tail_margin_v"
+echo "fb_error_mv = $&offset_mv"
+.endc
+.end
