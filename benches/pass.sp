@@ -10,6 +10,7 @@ xfinger drain gate vin bulk sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4 ad=4.35 as=
 
 .control
 set num_threads=1
+save all @m.xfinger.msky130_fd_pr__pfet_01v8[vdsat]
 op
 let supply = v(vin)
 set supply = "$&supply"
@@ -18,7 +19,9 @@ meas dc vgate find v(gate) when i(vd)=100u
 alter vg dc = $&vgate
 op
 let vsg = v(vin) - v(gate)
+let vdsat = abs(@m.xfinger.msky130_fd_pr__pfet_01v8[vdsat])
 echo "vsg_v = $&vsg"
+echo "vdsat_v = $&vdsat"
 
 * small-signal currents by one ac source at a time
 alter vg ac = 1
