@@ -33,6 +33,8 @@ save v(vin) v(vout) v(pgood) v(bulk_off) v(sink0) v(sink1) v(sink2) v(ibias) v(x
 tran 50n 620u 0 100n
 let forward = vecmax(v(vin) - v(xdut.bulk))
 echo "forward_bias_v = $&forward"
+meas tran pgood_ramp max v(pgood) from=0 to=8u
+echo "pgood_ramp_v = $&pgood_ramp"
 let nbias = v(ibias)
 let isupply = -i(vramp)
 wrdata system.dat v(vout) v(pgood) v(bulk_off) v(sink0) v(sink1) v(sink2) v(vin) nbias isupply

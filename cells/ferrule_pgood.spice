@@ -58,6 +58,10 @@ Xswitch_mirror first state_b first_hys vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 
 * trip centre stays within 2 mV of inn
 Xgain second first vss vss sky130_fd_pr__nfet_01v8 L=4 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
 Xload second pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While the supply ramps the bias legs carry almost nothing and second would
+* lag vin below the inverter's threshold, so out pulsed high near 0.9 V.
+* The cap makes second follow vin until the load takes over.
+Xramp second vin sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
 * output inverters
 * long first inverter, its input slews at about 1 uA
