@@ -1,0 +1,96 @@
+# ferrule
+
+ferrule is a low-dropout regulator hard macro on SKY130. It makes the 1.5 V analog rail of an
+automotive sensor interface, up to 10 mA into an external 1 uF capacitor, from a 1.8 V input
+that it shares with busy digital logic. Its main figure is supply rejection at 200 kHz.
+
+The pass device is a pfet_01v8 array in an n-well of its own. A bulk amplifier drives that well
+with vin plus a scaled copy k of the input ripple, so the body effect takes back the current that
+the ripple pushes through the pass device's output conductance. Two static trim pins pick one of
+four values of k. A serial test-mode decoder, written in SystemVerilog, can switch the bulk path
+off and step an on-chip load sink, so a tester measures the cancellation and the load response
+on every part.
+
+```
+ vin ──┬────────────────┬───────────────┬──────────────────┐
+       │                │ replica       │ pass array       │ bulk amplifier
+ vref ─┤ ferrule_ea     │ ferrule_      │ ferrule_pass     │ ferrule_bulk_amp
+ fb  ──┤ lvt PMOS 5T ───┤ driver ─gate──┤ 100 x 30 um      │ vin through cc, trim[1:0],
+       │         ea_out │ NMOS CS       │ well = bulk ◄────┤ bulk_off ties the well to vin
+ ibias─┤ nbias ──┐      │               │ drain = vout ────┼─────► vout ─┬─ 1 uF + ESR
+       │         ├──── ferrule_sink (sink[2:0], own bias leg)          │
+       │         └──── ferrule_pgood ── pgood       ferrule_divider ◄──┘
+       │                 pg_tap ◄─────────────────── 57 : 3 : 40 units
+ test_clk, test_data, test_load, rst_n ─► ferrule_testmode ─► bulk_off, sink[2:0]
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/ferrule.toml` on commit a17dcd4, run on
+2026-12-24, on the schematic netlists with estimated wire loads. No block is drawn yet, so no
+figure comes from an extracted layout or from the model. Worst means the worst corner of tt,
+ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 125 C, low).
+
+| Row | Limit | Worst | At | Typical (tt) | Source |
+|---|---|---|---|---|---|
+| PSR at 200 kHz, best code, 10 mA | at most -40 dB | -56.9 dB | ff_hot, 1.8 V | -76.6 dB | schematic |
+| PSR improvement from the bulk path | at least 10 dB | 20.4 dB | ff_hot, 1.8 V | 37.1 dB | schematic |
+| PSR at 200 kHz, stretch | at most -50 dB | -56.9 dB | ff_hot, 1.8 V | -76.6 dB | schematic |
+| PSR at 1 MHz, stretch | at most -30 dB | -61.9 dB | ss_cold, 1.8 V | -62.2 dB | schematic |
+| Output at 1.75 V and 10 mA, 30 mismatch samples | 1.455 to 1.545 V | 1.474 V | tt | 1.474 to 1.507 V | schematic |
+| Phase margin, 0.1 and 10 mA, 10 and 100 mOhm | at least 45 deg | 83.0 deg | ss_cold, 10 mA, 10 mOhm | 86.7 deg | schematic |
+| Start-up settling to 2% | at most 250 us | 55.0 us | ff_hot, 150 Ohm | 27.4 us | schematic |
+| Start-up overshoot | at most 5% | 0.0% | every corner | 0.0% | schematic |
+| Quiescent current | at most 140 uA | 64.4 uA | tt | 64.4 uA | schematic |
+| Pass source-bulk forward bias, every bench | at most 0.25 V | 0.069 V | ff_hot, system | 0.068 V | schematic |
+| Whole circuit with the decoder, output error | at most 3% | 1.28% | ff_hot | 0.61% | schematic |
+| Model against transistors, PSR at 200 kHz | at most 3 dB | not built | | | pending |
+| Decoder testbench failures | 0 | 0 | | 0 | Icarus |
+| Decoder outputs unknown after reset | 0 | 0 | | 0 | Icarus |
+| Decoder flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built | | | pending |
+
+The block benches add rows of our own for the budgets that these figures rest on (error
+amplifier headroom, driver current, bulk offset, output resistance, phase and current, sink and
+power-good figures, and the pass array's optimum k). All are met at the three corners in the same
+run. The datasheet has them, with the curves.
+
+Sign-off reports SIGNOFF OPEN today. Only SIGNOFF PASS is signed off. What is not built or not
+met stands in `signoff/pending`, which `make test` prints: the drawn core, the model, the
+decoder's flow, two of the planted faults, and three misses at the crossings of the ranges.
+
+## Use
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus Verilog 13 (the
+d_cosim decoder runs through ngspice's ivlng), the SKY130 kit under `$PDK_ROOT` (sky130A), and
+`signoff`, the project's sign-off command, whose last line is its verdict. `make` installs the
+Python packages (numpy, scipy, pytest, matplotlib) into `build/venv` by itself.
+
+```
+make         # generated netlists, decoder image, whole circuit with the decoder at tt
+make test    # measurement tests, then signoff run on every configuration, then the pending list
+```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make psr CORNER=ss TEMP=125 VIN=1.8` | PSR bench at the configured corner of that process, at that temperature and supply |
+| `make corners` | every specification bench at every corner |
+| `make testmode` | decoder image for ngspice, then the decoder testbenches |
+| `make crossings` | each block bench and the PSR bench at the crossings of the ranges, recorded in `doc/crossings.md`, misses included |
+| `make plots` | the datasheet's curves at tt |
+
+The decoder image is loaded by an absolute path that ngspice lowercases, so the checkout must
+sit under a path without capitals.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one subcircuit a block, the top `ferrule.spice`, and `gen_arrays.py`, which types out the pass array and the divider |
+| `rtl/` | `ferrule_testmode.sv` and its make fragment |
+| `tb/` | the decoder's self-checking and reset testbenches |
+| `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the crossings configuration |
+| `ferrule/` | measurements in Python, tested in `tests/` |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `doc/` | datasheet, design review, crossings record, design notes and plots |
