@@ -56,7 +56,7 @@ otherwise. No limit was eased.
      - medium
      - The sink has its own bias leg, with its gates held and the segments switched in their
        drains. The leg is off at code 0
-     - system bench logs nbias at every checkpoint: nbias_min_v 0.70 V at tt (0.74 V idle)
+     - system bench logs nbias at every checkpoint: nbias_min_v 0.696 V at tt, its idle level
    * - The model must agree at the cancellation null
      - At the best code the PSR is a residual, so a 1% error in the bulk gain moves it by 3.5 to 5%
      - medium
@@ -66,7 +66,9 @@ otherwise. No limit was eased.
      - 10 mA external and 8.75 mA of sink
      - low
      - The external load drops to 1 mA before the sink steps
-     - system bench: isupply_max_ma 11.1 at ff_hot
+     - system bench logs the supply current, the pass current plus about 65 uA, at every
+       checkpoint: 10.6 mA at tt and 11.1 mA at ff_hot, where the sink runs 5% high (9.23 mA at
+       code 7), so the pass carries about 10.3 mA at that one checkpoint
    * - A periodic key passes the key rule
      - 0x2492 comes from a data pin cycling every third clock
      - low
