@@ -6,26 +6,25 @@
 
 * trim decode, static pins
 * L 0.35 keeps the logic leakage small at ff and 125 C
-* seg6 shorted for code >= 1, seg5 for code >= 2, seg4 for code 3
-* codes step k by 1.25 from about 0.45 to 0.9 of gds / gmbs at ff_hot
+* segment c of rs1 shorted for code >= 1, b for code >= 2, a for code 3
 xt0n t0n trim0 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt0p t0n trim0 vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xt1n t1n trim1 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt1p t1n trim1 vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs5n short5 t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs5p short5 t1n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsbn short_b t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbp short_b t1n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* short6 = trim0 or trim1, nand of the inverted pins
-xs6na short6 t0n s6x vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs6nb s6x t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs6pa short6 t0n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xs6pb short6 t1n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* short_c = trim0 or trim1, nand of the inverted pins
+xscna short_c t0n scx vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xscnb scx t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xscpa short_c t0n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xscpb short_c t1n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* short4 = trim0 and trim1, nor of the inverted pins
-xs4na short4 t0n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4nb short4 t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs4pa s4x t0n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xs4pb short4 t1n s4x vin sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* short_a = trim0 and trim1, nor of the inverted pins
+xsana short_a t0n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsanb short_a t1n vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsapa sax t0n vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xsapb short_a t1n sax vin sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * bulk_off buffer
 xbo1n offn bulk_off vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -51,28 +50,29 @@ xpz4 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 
 * m1 replica sets the dc of m1 through its own trimmed string
 xm1b g1b g1b s1b vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
-xr1b16 s1b r1b4 vss sky130_fd_pr__res_high_po W=1.41 L=152.83
-xr1b4 r1b4 r1b5 vss sky130_fd_pr__res_high_po W=1.41 L=37.64
-xr1b5 r1b5 r1b6 vss sky130_fd_pr__res_high_po W=1.41 L=47.01
-xr1b6 r1b6 vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
-xsw1b4 r1b4 short4 r1b5 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1b5 r1b5 short5 r1b6 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1b6 r1b6 short6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1b_base s1b r1ba vss sky130_fd_pr__res_high_po W=1.41 L=152.83
+xr1b_a r1ba r1bb vss sky130_fd_pr__res_high_po W=1.41 L=37.64
+xr1b_b r1bb r1bc vss sky130_fd_pr__res_high_po W=1.41 L=47.01
+xr1b_c r1bc vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
+xsw1b_a r1ba short_a r1bb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1b_b r1bb short_b r1bc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1b_c r1bc short_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input coupling
 * rbig with cc puts the high-pass corner near 10 kHz, 3 degrees of lead at 200 kHz
 xrbig g1b g1 vss sky130_fd_pr__res_high_po W=0.35 L=3230
 xcc g1 vin sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
-* m1, rs1 is 36, 44, 56 or 69 kOhm in steps of 1.25, so k = 20 f rb / rs1
+* m1, rs1 is 36, 44, 56 or 69 kOhm, so k = 20 f rb / rs1 steps by 1.25
+* f is what m1's own 1 / gm leaves, about 0.6, and the bulk bench reads k 0.49 to 0.82
 xm1 z g1 s1 vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
-xr116 s1 r14 vss sky130_fd_pr__res_high_po W=1.41 L=152.83
-xr14 r14 r15 vss sky130_fd_pr__res_high_po W=1.41 L=37.64
-xr15 r15 r16 vss sky130_fd_pr__res_high_po W=1.41 L=47.01
-xr16 r16 vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
-xsw14 r14 short4 r15 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw15 r15 short5 r16 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw16 r16 short6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1_base s1 r1a vss sky130_fd_pr__res_high_po W=1.41 L=152.83
+xr1_a r1a r1b vss sky130_fd_pr__res_high_po W=1.41 L=37.64
+xr1_b r1b r1c vss sky130_fd_pr__res_high_po W=1.41 L=47.01
+xr1_c r1c vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
+xsw1_a r1a short_a r1b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1_b r1b short_b r1c vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1_c r1c short_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degenerated mirror z to well, 1 : 20, 1.25 uA in and 25 uA out
 * 375 mV across rz keeps z high enough for m1 at code 0

@@ -51,7 +51,7 @@ the pass gate follows vin and the array mirrors the replica current about 40 to 
 The bulk amplifier senses vin through a 5 pF MIM capacitor. Its input transistor takes a signal
 current of vin / rs1 out of a node that feeds a 1 : 20 degenerated mirror, and the mirror's
 output sinks 25 uA through a 2.6 kOhm well load. As vin rises the mirror sinks less, so the well
-moves by (1 + k) times the ripple, with k = 20 rb / rs1 scaled by the input stage's degeneration.
+moves by (1 + k) times the ripple, with k = 20 rb / rs1 scaled by the share f, about 0.6, that the input transistor's own 1 / gm leaves.
 The cancellation is complete when k equals gds / gmbs of the array. The well sits about 62 mV
 below vin, which forward-biases the pass sources by that much and no more.
 
