@@ -4,7 +4,8 @@ ferrule datasheet
 ferrule regulates a 1.75 to 1.95 V input down to 1.5 V for loads of 0 to 10 mA, into an external
 1 uF capacitor with 10 to 100 mOhm ESR. A bulk-driven pfet_01v8 pass array cancels the supply
 ripple that reaches the output through its own output conductance. Every figure here comes from
-``signoff run signoff/ferrule.toml`` on commit a17dcd4 (2026-12-24), on the schematic netlists
+``signoff run signoff/ferrule.toml``, run by ``make test`` on a clean clone of commit 3735d0c
+(2026-12-24), on the schematic netlists
 with estimated wire loads, unless it names another run. No figure comes from an extracted layout.
 
 Pins

@@ -3,7 +3,8 @@ Design review
 
 The plan was broken by hand calculation before any design work, and the cases below were then
 rerun on the first transistor cut. The figures in the last column come from ``signoff run
-signoff/ferrule.toml`` and ``make crossings`` on the schematic of 2026-12-24, unless a row says
+signoff/ferrule.toml`` (``make test`` on commit 3735d0c) and ``make crossings`` on the schematic of
+2026-12-24, unless a row says
 otherwise. No limit was eased.
 
 .. list-table::

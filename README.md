@@ -26,8 +26,8 @@ on every part.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/ferrule.toml` on commit a17dcd4, run on
-2026-12-24, on the schematic netlists with estimated wire loads. No block is drawn yet, so no
+Every figure below comes from `signoff run signoff/ferrule.toml`, run by `make test` on a clean
+clone of commit 3735d0c on 2026-12-24, on the schematic netlists with estimated wire loads. No block is drawn yet, so no
 figure comes from an extracted layout or from the model. Worst means the worst corner of tt,
 ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 125 C, low).
 
