@@ -90,7 +90,7 @@ sit under a path without capitals.
 | `cells/` | one subcircuit a block, the top `ferrule.spice`, and `gen_arrays.py`, which types out the pass array and the divider |
 | `rtl/` | `ferrule_testmode.sv` and its make fragment |
 | `tb/` | the decoder's self-checking and reset testbenches |
-| `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the crossings configuration |
+| `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the block benches and rows that both configurations include, the crossings configuration |
 | `ferrule/` | measurements in Python, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `doc/` | datasheet, design review, crossings record, design notes and plots |
