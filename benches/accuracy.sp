@@ -25,5 +25,17 @@ let vout_v = v(vout)
 let forward = v(vin) - v(xdut.bulk)
 echo "vout_v = $&vout_v"
 echo "forward_bias_v = $&forward"
+
+* dc line regulation over the supply range, same load and sample
+alter vin dc = 1.75
+op
+let vout_low = v(vout)
+set vout_low = "$&vout_low"
+alter vin dc = 1.95
+op
+let line_mv = (v(vout) - $vout_low)*1e3
+let line_mv_per_v = line_mv/0.2
+echo "line_change_mv = $&line_mv"
+echo "line_regulation_mv_per_v = $&line_mv_per_v"
 .endc
 .end

@@ -5,32 +5,60 @@ ferrule gate driver into the pass array
 vin vin 0 dc {vdd}
 vout vout 0 dc 1.5
 vctrl ctrl 0 dc 0.7
-vbulk bulk_src 0 dc 0
-ebulk bulk 0 vin 0 1
-xdriver vin 0 ctrl gate ferrule_driver
+vref vref_src 0 0.6
+rref vref_src vref 10k
+iib vin ibias 5u
+rib vin ibias 20Meg
+vt0 trim0 0 0
+vt1 trim1 0 0
+vbo bulk_off 0 0
+
+* driver on its own supply branch, so its current is read alone
+vsense vin driver_supply dc 0
+xdriver driver_supply 0 ctrl gate ferrule_driver
 xpass vin gate vout bulk 0 ferrule_pass
+
+* the well is driven as in the regulator
+* The amplifier hosts the nbias diode for the bulk amplifier. Its inputs are
+* tied to vref and its output only sees its own wire load.
+xbulk vin 0 bulk trim0 trim1 bulk_off ibias ferrule_bulk_amp
+xea vin 0 vref vref ea_idle ibias ferrule_ea
 
 .control
 set num_threads=1
-dc vctrl 0.3 1.2 1m
+
+* a failed meas keeps the old value, so start from an impossible one
+let ctrl_10ma = -1
+let ctrl_100ua = -1
+dc vctrl 0 1.2 1m
 meas dc ctrl_10ma find v(ctrl) when i(vout)=10m
 meas dc ctrl_100ua find v(ctrl) when i(vout)=100u
+if ctrl_10ma < 0 | ctrl_100ua < 0
+  echo "ctrl search failed"
+  quit 1
+end
 set ctrl_10ma = "$&ctrl_10ma"
 set ctrl_100ua = "$&ctrl_100ua"
+
+* full load
 alter vctrl dc = $ctrl_10ma
 op
-let idrive_ua = -i(vin)*1e6 - i(vout)*1e6
+let idrive_ua = i(vsense)*1e6
+let ratio = i(vout)/i(vsense)
+let forward = v(vin) - v(bulk)
 echo "driver_10ma_ua = $&idrive_ua"
-let ratio = i(vout)/(-i(vin) - i(vout))
 echo "mirror_ratio = $&ratio"
+echo "forward_bias_v = $&forward"
 alter vctrl ac = 1
 ac lin 1 200k 200k
 let g_ms = abs(i(vout))*1e3
 echo "g_10ma_ms = $&g_ms"
 alter vctrl ac = 0
+
+* light load
 alter vctrl dc = $ctrl_100ua
 op
-let idrive_ua = -i(vin)*1e6 - i(vout)*1e6
+let idrive_ua = i(vsense)*1e6
 echo "driver_100ua_ua = $&idrive_ua"
 .endc
 .end

@@ -22,13 +22,31 @@ iload vout 0 {iload}
 .control
 set num_threads=1
 save all @m.xdut.xea.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xea.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xdut.xea.xload2.msky130_fd_pr__nfet_01v8[gds]
 op
 let tail_vsd = v(vin) - v(xdut.xea.tail)
 let vdsat = abs(@m.xdut.xea.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_margin_v = tail_vsd - vdsat
-let offset_mv = (v(xdut.fb) - v(vref))*1e3
 echo "tail_vsd_v = $&tail_vsd"
 echo "tail_margin_v = $&tail_margin_v"
+
+* input pair, the worse side
+let margin_inp = v(xdut.xea.tail) - v(xdut.xea.mirror) - abs(@m.xdut.xea.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_inn = v(xdut.xea.tail) - v(xdut.ea_out) - abs(@m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin_v = min(margin_inp, margin_inn)
+let ea_out_v = v(xdut.ea_out)
+echo "pair_margin_v = $&pair_margin_v"
+echo "ea_out_v = $&ea_out_v"
+
+let offset_mv = (v(xdut.fb) - v(vref))*1e3
 echo "fb_error_mv = $&offset_mv"
+
+* low-frequency gain of the 5T from the output side's operating point
+let gm_inn = @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gds_out = @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xea.xload2.msky130_fd_pr__nfet_01v8[gds]
+let ea_gain = gm_inn/gds_out
+echo "ea_gain = $&ea_gain"
 .endc
 .end

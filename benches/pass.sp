@@ -1,9 +1,9 @@
 ferrule pass finger at 10 mA
-* one finger of the array at a hundredth of 10 mA, 300 mV across it, well 75 mV below vin
+* one finger of the array at a hundredth of 10 mA, drain at the 1.5 V output, well 75 mV below vin
 .param vdd=1.8
 
 vs vin 0 dc {vdd}
-vd drain 0 dc {vdd-0.3}
+vd drain 0 dc 1.5
 vg gate 0 dc 0.9
 vb bulk 0 dc {vdd-0.075}
 xfinger drain gate vin bulk sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4 ad=4.35 as=6.525 pd=1.16 ps=16.74
@@ -20,8 +20,10 @@ alter vg dc = $&vgate
 op
 let vsg = v(vin) - v(gate)
 let vdsat = abs(@m.xfinger.msky130_fd_pr__pfet_01v8[vdsat])
+let vsd_margin = v(vin) - v(drain) - vdsat
 echo "vsg_v = $&vsg"
 echo "vdsat_v = $&vdsat"
+echo "vsd_margin_v = $&vsd_margin"
 
 * small-signal currents by one ac source at a time
 alter vg ac = 1
@@ -45,6 +47,8 @@ let gmbs_ms = 100*$gmbs*1e3
 echo "gm_array_ms = $&gm_ms"
 echo "gds_array_ms = $&gds_ms"
 echo "gmbs_array_ms = $&gmbs_ms"
+let gm_gds = $gm/$gds
+echo "gm_gds = $&gm_gds"
 echo "k_opt = $&k_opt"
 .endc
 .end

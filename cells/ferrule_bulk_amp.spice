@@ -1,7 +1,7 @@
 * ferrule bulk amplifier
 * The well moves as vin + k vin. M1 senses vin through cc and takes its
 * signal current out of node z, so the mirror into the well sinks less
-* as vin rises and the well rises by 20 rb / rs1 times the signal.
+* as vin rises and the well rises by 24 rb / rs1 times the signal.
 .subckt ferrule_bulk_amp vin vss bulk trim0 trim1 bulk_off nbias
 
 * trim decode, static pins
@@ -33,51 +33,110 @@ xbo2n off offn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.12 as=0.1
 xbo2p off offn vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * pmos bias, 1.25 uA a unit
+* pleg is half the width of the 5 uA bias diode, because a narrower leg
+* lets the unit current rise by a fifth at ff and 125 C
 xpleg pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd1 pbias pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd2 pbias pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference for m1, 3 units
+* reference for m1, 2 units
 xpr1 g1b pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpr2 g1b pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpr3 g1b pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feed of node z, 4 units, one more than m1 takes
+* feed of node z, 3 units, one more than m1 takes
 xpz1 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpz2 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpz3 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpz4 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rs1, its replica and rb are units of res_high_po W 1.41 L 9.2, about 2.4 kOhm,
+* so k rests on unit counts and not on the kit's width bias
 
 * m1 replica sets the dc of m1 through its own trimmed string
-xm1b g1b g1b s1b vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
-xr1b_base s1b r1ba vss sky130_fd_pr__res_high_po W=1.41 L=152.83
-xr1b_a r1ba r1bb vss sky130_fd_pr__res_high_po W=1.41 L=37.64
-xr1b_b r1bb r1bc vss sky130_fd_pr__res_high_po W=1.41 L=47.01
-xr1b_c r1bc vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
-xsw1b_a r1ba short_a r1bb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1b_b r1bb short_b r1bc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsw1b_c r1bc short_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1r g1b g1b s1r vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
+xr1r_1 s1r n1r_1 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_2 n1r_1 n1r_2 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_3 n1r_2 n1r_3 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_4 n1r_3 n1r_4 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_5 n1r_4 n1r_5 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_6 n1r_5 n1r_6 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_7 n1r_6 n1r_7 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_8 n1r_7 n1r_8 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_9 n1r_8 n1r_9 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_10 n1r_9 r1ra vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_11 r1ra n1r_11 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_12 n1r_11 n1r_12 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_13 n1r_12 n1r_13 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_14 n1r_13 n1r_14 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_15 n1r_14 r1rb vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_16 r1rb n1r_16 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_17 n1r_16 n1r_17 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_18 n1r_17 n1r_18 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_19 n1r_18 n1r_19 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_20 n1r_19 n1r_20 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_21 n1r_20 r1rc vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_22 r1rc n1r_22 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_23 n1r_22 n1r_23 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_24 n1r_23 n1r_24 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_25 n1r_24 n1r_25 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_26 n1r_25 n1r_26 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_27 n1r_26 n1r_27 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_28 n1r_27 n1r_28 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_29 n1r_28 n1r_29 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1r_30 n1r_29 vss vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xsw1r_a r1ra short_a r1rb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1r_b r1rb short_b r1rc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1r_c r1rc short_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input coupling
 * rbig with cc puts the high-pass corner near 10 kHz, 3 degrees of lead at 200 kHz
 xrbig g1b g1 vss sky130_fd_pr__res_high_po W=0.35 L=3230
 xcc g1 vin sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
-* m1, rs1 is 36, 44, 56 or 69 kOhm, so k = 20 f rb / rs1 steps by 1.25
-* f is what m1's own 1 / gm leaves, about 0.6, and the bulk bench reads k 0.49 to 0.82
+* m1, rs1 is 10, 15, 21 or 30 units from code 3 down to code 0
 xm1 z g1 s1 vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
-xr1_base s1 r1a vss sky130_fd_pr__res_high_po W=1.41 L=152.83
-xr1_a r1a r1b vss sky130_fd_pr__res_high_po W=1.41 L=37.64
-xr1_b r1b r1c vss sky130_fd_pr__res_high_po W=1.41 L=47.01
-xr1_c r1c vss vss sky130_fd_pr__res_high_po W=1.41 L=59.07
+xr1_1 s1 n1_1 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_2 n1_1 n1_2 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_3 n1_2 n1_3 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_4 n1_3 n1_4 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_5 n1_4 n1_5 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_6 n1_5 n1_6 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_7 n1_6 n1_7 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_8 n1_7 n1_8 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_9 n1_8 n1_9 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_10 n1_9 r1a vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_11 r1a n1_11 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_12 n1_11 n1_12 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_13 n1_12 n1_13 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_14 n1_13 n1_14 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_15 n1_14 r1b vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_16 r1b n1_16 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_17 n1_16 n1_17 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_18 n1_17 n1_18 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_19 n1_18 n1_19 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_20 n1_19 n1_20 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_21 n1_20 r1c vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_22 r1c n1_22 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_23 n1_22 n1_23 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_24 n1_23 n1_24 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_25 n1_24 n1_25 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_26 n1_25 n1_26 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_27 n1_26 n1_27 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_28 n1_27 n1_28 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_29 n1_28 n1_29 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xr1_30 n1_29 vss vss sky130_fd_pr__res_high_po W=1.41 L=9.2
 xsw1_a r1a short_a r1b vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1_b r1b short_b r1c vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1_c r1c short_c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* degenerated mirror z to well, 1 : 20, 1.25 uA in and 25 uA out
-* 375 mV across rz keeps z high enough for m1 at code 0
+* degenerated mirror z to well, 1 : 24, 1.25 uA in
+* rz is 6 units of res_high_po W 0.69 L 104 in series and r4 is 4 in parallel
 xnz z z sz vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xrz sz vss vss sky130_fd_pr__res_high_po W=0.35 L=322.1
+xrz_1 sz nz1 vss sky130_fd_pr__res_high_po W=0.69 L=104
+xrz_2 nz1 nz2 vss sky130_fd_pr__res_high_po W=0.69 L=104
+xrz_3 nz2 nz3 vss sky130_fd_pr__res_high_po W=0.69 L=104
+xrz_4 nz3 nz4 vss sky130_fd_pr__res_high_po W=0.69 L=104
+xrz_5 nz4 nz5 vss sky130_fd_pr__res_high_po W=0.69 L=104
+xrz_6 nz5 vss vss sky130_fd_pr__res_high_po W=0.69 L=104
 xm4_1 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm4_2 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm4_3 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -98,17 +157,23 @@ xm4_17 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1
 xm4_18 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm4_19 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xm4_20 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr4 s4 vss vss sky130_fd_pr__res_high_po W=5.73 L=263.2
+xm4_21 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm4_22 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm4_23 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm4_24 bulk z s4 vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr4_1 s4 vss vss sky130_fd_pr__res_high_po W=0.69 L=104
+xr4_2 s4 vss vss sky130_fd_pr__res_high_po W=0.69 L=104
+xr4_3 s4 vss vss sky130_fd_pr__res_high_po W=0.69 L=104
+xr4_4 s4 vss vss sky130_fd_pr__res_high_po W=0.69 L=104
 
-* well load, 2.6 kOhm so it stays under 3 kOhm at the high resistor corner
-* 25 uA across it gives the 65 mV offset
-xrb vin bulk vss sky130_fd_pr__res_high_po W=1.41 L=10.07
+* well load rb, two by two units, about 2.4 kOhm so that it stays under 3 kOhm
+* at the high resistor corner and 125 C
+xrb_1 vin nb1 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xrb_2 nb1 bulk vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xrb_3 vin nb2 vss sky130_fd_pr__res_high_po W=1.41 L=9.2
+xrb_4 nb2 bulk vss sky130_fd_pr__res_high_po W=1.41 L=9.2
 
 * bulk off: mirror held off, well tied to vin
 xzoff z off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtie bulk offn vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.16
-
-* estimated wire loads
-cwire_bulk bulk vss 50f
-cwire_z z vss 10f
 .ends ferrule_bulk_amp

@@ -40,9 +40,10 @@ Xor2p enable bit2_b vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.2436
 Xenbn enable_b enable vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xenbp enable_b enable vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bias leg, 5 uA copied from nbias
-* same size as the nbias diode, so exactly 5 uA without a width correction
-Xcopy copy nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias leg, 10 uA copied from nbias
+* two copies of the nbias diode, so exactly 10 uA without a width correction
+Xcopy1 copy nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcopy2 copy nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The leg is gated in the copy's drain, so the copy stays inverted when off.
 * Only turning the leg on or off moves nbias (about 50 mV for under 10 ns on a
 * bare diode). Steps between nonzero codes do not reach it.
@@ -50,18 +51,39 @@ Xleg pleg enable copy vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.2
 * 2.5 uA per unit, VSG 1.3 V at ss and -40 C leaves 0.45 V for the copy
 Xpdiode1 pleg pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpdiode2 pleg pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpdiode3 pleg pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpdiode4 pleg pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds the mirror off while the code is 0
 Xpleg_off pleg enable vin vin sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 5 to 2 mirror, 12.5 uA into the sink diode
+* 10 to 50 mirror, 50 uA into the sink diode
 Xpmirror1 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpmirror2 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpmirror3 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpmirror4 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpmirror5 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror6 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror7 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror8 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror9 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror10 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror11 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror12 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror13 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror14 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror15 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror16 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror17 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror18 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror19 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpmirror20 gate pleg vin vin sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink diode, one finger of the segment mirror
-Xdiode gate gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* sink diode, four fingers of the segment mirror at 12.5 uA each
+* One finger alone spread code 7 from 7.3 to 9.6 mA over 30 samples.
+Xdiode1 gate gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiode2 gate gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiode3 gate gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xdiode4 gate gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xgate_off gate enable_b vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * segments, 1, 2 and 4 units

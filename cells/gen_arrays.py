@@ -30,13 +30,8 @@ def pass_array():
     lines += [f"xfinger{i} vout gate vin bulk {FINGER}" for i in range(FINGERS)]
     lines += [
         "",
-        "* n-well to substrate, about 80 x 60 um of well",
-        "xwell vss bulk sky130_fd_pr__model__parasitic__diode_pd2nw area=4800 perim=280",
-        "",
-        "* estimated wire loads",
-        "cwire_gate gate vss 150f",
-        "cwire_bulk bulk vss 50f",
-        "cwire_vout vout vss 100f",
+        "* The well to substrate junction has no device here, because Magic",
+        "* extracts it as a plain capacitance and the drawn array's netlist carries it.",
         ".ends ferrule_pass",
     ]
     return "\n".join(lines) + "\n"

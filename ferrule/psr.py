@@ -26,6 +26,29 @@ def value_at(freq, h, f0):
     return float(np.interp(np.log10(f0), np.log10(freq), 20 * np.log10(magnitude)))
 
 
+def complex_at(freq, h, f0):
+    """h at f0, real and imaginary parts interpolated against log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h)
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"{f0:g} Hz is outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+    x = np.log10(freq)
+    return complex(np.interp(np.log10(f0), x, h.real), np.interp(np.log10(f0), x, h.imag))
+
+
+def gain_over_optimum(code_sweep, off_sweep, f0):
+    # vout is linear in the bulk gain k and the bulk-off case is k = 0, so
+    # 1 - vout(code) / vout(off) is the code's k over the k that nulls vout.
+    # Its real part is taken, so that a bulk path of the wrong sign reads negative.
+    freq, vout = code_sweep
+    off_freq, off_vout = off_sweep
+    if len(freq) != len(off_freq) or not np.allclose(freq, off_freq):
+        raise ValueError("code and bulk-off sweeps have different frequencies")
+    if not np.all(np.abs(off_vout) > 0):
+        raise ValueError("bulk-off transfer is zero somewhere in the sweep")
+    return (1 - complex_at(freq, np.asarray(vout) / np.asarray(off_vout), f0)).real
+
+
 def psr_db(freq, vout, f0):
     # the supply carries an ac source of 1, so vout is the transfer itself
     return value_at(freq, vout, f0)
@@ -60,6 +83,11 @@ def summary(sweeps):
     figures["best_code"] = best
     figures["improvement_200k_db"] = improvement
     figures["psr_1m_db"] = at_1m
+
+    # each code's gain over the optimum, at the ESR end farther from 1
+    for index, case in enumerate(CODES):
+        ratios = [gain_over_optimum(sweeps[case, esr], sweeps["off", esr], 200e3) for esr in ESR_ENDS]
+        figures[f"k{index}_over_opt"] = max(ratios, key=lambda ratio: abs(ratio - 1))
     return figures
 
 

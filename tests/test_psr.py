@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ferrule.psr import CASES, ESR_ENDS, measure, psr_db, value_at
+from ferrule.psr import CASES, CODES, ESR_ENDS, gain_over_optimum, measure, psr_db, value_at
 from ferrule.wrdata import read_wrdata, write_wrdata
 
 ROOT = Path(__file__).parents[1]
@@ -102,6 +102,7 @@ def test_cli_prints_figures(tmp_path):
     assert list(figures) == [
         "psr_200k_k0_db", "psr_200k_k1_db", "psr_200k_k2_db", "psr_200k_k3_db", "psr_200k_off_db",
         "psr_200k_db", "best_code", "improvement_200k_db", "psr_1m_db",
+        "k0_over_opt", "k1_over_opt", "k2_over_opt", "k3_over_opt",
     ]
     assert figures["best_code"] == "1"
     assert float(figures["psr_200k_db"]) == pytest.approx(-45 + rolloff_db(200e3), abs=0.02)
@@ -124,3 +125,52 @@ def test_cli_fails_on_garbled_file(tmp_path):
     result = run_cli(tmp_path)
     assert result.returncode != 0
     assert "psr_off_lo.dat:51" in result.stderr
+
+
+def bulk_sweeps(ratios, phase_deg=2.0):
+    """Sweeps of a loop whose output is off * (1 - k / k_opt), with k / k_opt given per case."""
+    off = 0.02 / (1 + 1j * FREQ / POLE)
+    sweeps = {}
+    for (case, esr), ratio in ratios.items():
+        sweeps[case, esr] = (FREQ, off * (1 - ratio * np.exp(1j * np.radians(phase_deg))))
+        sweeps["off", esr] = (FREQ, off)
+    return sweeps
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.8, 1.25])
+def test_gain_over_optimum_known_answer(ratio):
+    sweeps = bulk_sweeps({("k1", "lo"): ratio})
+    assert gain_over_optimum(sweeps["k1", "lo"], sweeps["off", "lo"], 200e3) == pytest.approx(ratio, rel=1e-3)
+
+
+def test_gain_over_optimum_sign():
+    # a well driven the wrong way adds to the ripple and reads negative
+    off = 0.02 * np.ones(len(FREQ))
+    assert gain_over_optimum((FREQ, 1.5 * off), (FREQ, off), 200e3) == pytest.approx(-0.5, rel=1e-6)
+    assert gain_over_optimum((FREQ, 0.5 * off), (FREQ, off), 200e3) == pytest.approx(0.5, rel=1e-6)
+    assert gain_over_optimum((FREQ, -0.5 * off), (FREQ, off), 200e3) == pytest.approx(1.5, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "lo, hi, expected",
+    [(0.8, 0.9, 0.8), (0.9, 0.8, 0.8), (1.2, 0.85, 1.2), (0.85, 1.2, 1.2), (0.95, -0.1, -0.1)],
+)
+def test_gain_over_optimum_takes_the_esr_end_farther_from_one(tmp_path, lo, hi, expected):
+    ratios = {}
+    for case in CODES:
+        ratios[case, "lo"] = lo
+        ratios[case, "hi"] = hi
+    for (case, esr), (freq, vout) in bulk_sweeps(ratios).items():
+        write_wrdata(tmp_path / f"psr_{case}_{esr}.dat", "frequency", freq, {"vout": vout})
+    figures = measure(tmp_path)
+    for index in range(len(CODES)):
+        assert figures[f"k{index}_over_opt"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_gain_over_optimum_needs_matching_sweeps():
+    sweeps = bulk_sweeps({("k0", "lo"): 0.9})
+    freq, vout = sweeps["k0", "lo"]
+    with pytest.raises(ValueError, match="different frequencies"):
+        gain_over_optimum((freq[:-1], vout[:-1]), sweeps["off", "lo"], 200e3)
+    with pytest.raises(ValueError, match="zero"):
+        gain_over_optimum(sweeps["k0", "lo"], (freq, np.zeros(len(freq))), 200e3)

@@ -9,3 +9,5 @@ We cut the well load to 2.6 kOhm, went back to a 1 : 20 mirror (25 uA, 62 mV of 
 the decode logic to L 0.35 um and scaled rs1 down by 20/23 so that the codes kept their gains.
 The bench now reads 2.85 kOhm and 37.5 uA at worst over the three corners. The crossing at ss,
 125 C and 1.75 V with high resistors still reads 3.09 kOhm and stays on the pending list.
+That miss was closed when the well load was rebuilt from unit segments (note "Bulk codes over
+the crossing grid"), after which the 47 crossings read 2.85 kOhm at worst.
