@@ -52,11 +52,12 @@ testmode: testmode-cosim decoder-bench
 JOBS ?= 8
 CROSSINGS_OUT ?= $(BUILD)/signoff/crossings
 CROSSING_BENCHES = psr pass bulk ea driver sink pgood
+CROSSINGS_TREE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches layout || echo ", with uncommitted changes to its cells, benches or layout")
 
 crossings: netlists venv gds
 	mkdir -p $(dir $(CROSSINGS_OUT))
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1
-	python3 doc/crossings.py $(CROSSINGS_OUT) "$(CROSSING_BENCHES)" doc/crossings.md
+	python3 doc/crossings.py $(CROSSINGS_OUT) "$(CROSSING_BENCHES)" doc/crossings.md "$(CROSSINGS_TREE)"
 	tail -n 3 $(CROSSINGS_OUT).log
 
 # drawn core: GDS into build/layout, which every bench of the sign-off simulates

@@ -12,13 +12,17 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 INTRO = """\
 # Crossings
 
-`make crossings` runs each block's shortest bench once on the schematic at every crossing of
-the specification's ranges, outside CI. It runs the configuration benches/crossings.toml with
-the benches {benches}. The 47 crossings are five processes by three supplies (1.75, 1.8 and
-1.95 V) by three temperatures (-40, 27 and 125 C), with resistors and capacitors high at ss
-and low at ff, and two more with the passives set against the transistors. Our own block rows
-and the specification's supply rejection rows are judged at each crossing's own supply. The
-tables below are written by doc/crossings.py from that run, failures included.
+`make crossings` runs each block's shortest bench once at every crossing of the
+specification's ranges, outside CI, with the pass array and the bulk amplifier simulated from
+their drawn layout, extracted with capacitance only, and the other blocks from their
+schematic netlists. It runs the configuration benches/crossings.toml with the benches
+{benches}. The 47 crossings are five processes by three supplies (1.75, 1.8 and 1.95 V) by
+three temperatures (-40, 27 and 125 C), with resistors and capacitors high at ss and low at
+ff, and two more with the passives set against the transistors. Our own block rows and the
+specification's supply rejection rows are judged at each crossing's own supply, except the
+error amplifier's, which its bench takes at 1.75 V. Where the table says "on the schematic",
+signoff means that some of the bench's blocks are schematic netlists. The tables below are
+written by doc/crossings.py from that run, failures included. The run was made on {run}.
 
 ## Rows
 
@@ -120,10 +124,10 @@ def summary(rows):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        print("usage: doc/crossings.py RUN_FOLDER BENCHES OUTPUT", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: doc/crossings.py RUN_FOLDER BENCHES OUTPUT TREE", file=sys.stderr)
         return 1
-    run, benches, output = Path(arguments[0]), arguments[1], Path(arguments[2])
+    run, benches, output, tree = Path(arguments[0]), arguments[1], Path(arguments[2]), arguments[3]
     spec = run / "spec"
     corners = [corner["name"] for corner in
                tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())["corner"]]
@@ -135,7 +139,7 @@ def main(arguments):
         return 1
 
     lines = summary(rows)
-    text = (INTRO.format(benches=", ".join(benches.split())) + table.rstrip() + "\n"
+    text = (INTRO.format(benches=", ".join(benches.split()), run=tree) + table.rstrip() + "\n"
             + BULK_TEXT + "\n".join(format_row(row) for row in rows) + "\n\n"
             + " ".join(lines) + "\n")
     output.write_text(text)

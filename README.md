@@ -27,41 +27,49 @@ on every part.
 ## Results
 
 Every figure below comes from `signoff run signoff/ferrule.toml`, run by `make test` on a clean
-clone of commit 3735d0c on 2026-12-24, on the schematic netlists with estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout or from the model. Worst means the worst corner of tt,
+clone of commit 808774d on 2026-12-25. The pass array and the bulk amplifier are simulated from
+their drawn layout, extracted with capacitance only, in every bench. The error amplifier, the
+driver, the divider, the sink and the power-good comparator are still schematic netlists with
+estimated wire loads. No figure comes from the model. Worst means the worst corner of tt,
 ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 125 C, low).
 
 | Row | Limit | Worst | At | Typical (tt) | Source |
 |---|---|---|---|---|---|
-| PSR at 200 kHz, best code, 10 mA | at most -40 dB | -56.9 dB | ff_hot, 1.8 V | -76.6 dB | schematic |
-| PSR improvement from the bulk path | at least 10 dB | 20.4 dB | ff_hot, 1.8 V | 37.1 dB | schematic |
-| PSR at 200 kHz, stretch | at most -50 dB | -56.9 dB | ff_hot, 1.8 V | -76.6 dB | schematic |
-| PSR at 1 MHz, stretch | at most -30 dB | -61.9 dB | ss_cold, 1.8 V | -62.2 dB | schematic |
-| Output at 1.75 V and 10 mA, 30 mismatch samples | 1.455 to 1.545 V | 1.474 V | tt | 1.474 to 1.507 V | schematic |
-| Phase margin, 0.1 and 10 mA, 10 and 100 mOhm | at least 45 deg | 83.0 deg | ss_cold, 10 mA, 10 mOhm | 86.7 deg | schematic |
-| Start-up settling to 2% | at most 250 us | 55.0 us | ff_hot, 150 Ohm | 27.4 us | schematic |
-| Start-up overshoot | at most 5% | 0.0% | every corner | 0.0% | schematic |
-| Quiescent current | at most 140 uA | 64.4 uA | tt | 64.4 uA | schematic |
-| Pass source-bulk forward bias, every bench | at most 0.25 V | 0.069 V | ff_hot, system | 0.068 V | schematic |
-| Whole circuit with the decoder, output error | at most 3% | 1.28% | ff_hot | 0.61% | schematic |
+| PSR at 200 kHz, best code, 10 mA | at most -40 dB | -64.8 dB | tt, 1.8 V | -64.8 dB | extracted core |
+| PSR improvement from the bulk path | at least 10 dB | 16.8 dB | ss_cold, 1.8 V | 19.0 dB | extracted core |
+| PSR at 200 kHz, stretch | at most -50 dB | -64.8 dB | tt, 1.8 V | -64.8 dB | extracted core |
+| PSR at 1 MHz, stretch | at most -30 dB | -56.0 dB | ss_cold, 1.8 V | -56.9 dB | extracted core |
+| Output at 1.75 V and 10 mA, 30 mismatch samples | 1.455 to 1.545 V | 1.489 V | tt | 1.489 to 1.510 V | extracted core |
+| Phase margin, 0.1 and 10 mA, 10 and 100 mOhm | at least 45 deg | 60.0 deg | ss_cold, 10 mA, 10 mOhm | 63.0 deg | extracted core |
+| Start-up settling to 2% | at most 250 us | 22.1 us | ff_hot, 150 Ohm | 16.5 us | extracted core |
+| Start-up overshoot | at most 5% | 0.0% | every corner | 0.0% | extracted core |
+| Quiescent current | at most 140 uA | 65.2 uA | tt | 65.2 uA | extracted core |
+| Pass source-bulk forward bias, every bench of the specification | at most 0.25 V | 0.075 V | ss_cold, system | 0.071 V | extracted core |
+| Whole circuit with the decoder, output error | at most 3% | 0.65% | ff_hot | 0.31% | extracted core |
 | Model against transistors, PSR at 200 kHz | at most 3 dB | not built | | | pending |
 | Decoder testbench failures | 0 | 0 | | 0 | Icarus |
 | Decoder outputs unknown after reset | 0 | 0 | | 0 | Icarus |
 | Decoder flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built | | | pending |
 
 The block benches add rows of our own for the budgets that these figures rest on (error
-amplifier headroom, driver current, bulk offset, output resistance, phase and current, sink and
-power-good figures, and the pass array's optimum k). All are met at the three corners in the same
-run. The datasheet has them, with the curves.
+amplifier headroom and input-pair margin, driver current, bulk offset, output resistance, phase
+and current, sink and power-good figures, the pass array's saturation margin and optimum k), a
+line transient from 1.95 to 1.75 V and back in 1 us (forward bias at most 0.138 V), and 30-sample
+mismatch rows for the output at the slow and fast extremes, the PSR improvement, the power-good
+trips and the sink. All are met at the three corners in the same run. The drawn core has its own
+configuration, signoff/core.toml (kind analog), which passes DRC, LVS and its rows on each block
+alone. The datasheet has the figures and the curves, and the crossings record has the grid of
+47 crossings of the ranges.
 
 Sign-off reports SIGNOFF OPEN today. Only SIGNOFF PASS is signed off. What is not built or not
-met stands in `signoff/pending`, which `make test` prints: the drawn core, the model, the
-decoder's flow, two of the planted faults, and three misses at the crossings of the ranges.
+met stands in `signoff/pending`, which `make test` prints: the model and its planted fault, the
+decoder's flow, and two misses of our own rows at crossings of the ranges.
 
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus Verilog 13 (the
-d_cosim decoder runs through ngspice's ivlng), the SKY130 kit under `$PDK_ROOT` (sky130A), and
+d_cosim decoder runs through ngspice's ivlng), KLayout (it runs the drawing script), Magic and
+Netgen (signoff runs them on the drawn core), the SKY130 kit under `$PDK_ROOT` (sky130A), and
 `signoff`, the project's sign-off command, whose last line is its verdict. `make` installs the
 Python packages (numpy, scipy, pytest, matplotlib) into `build/venv` by itself.
 
@@ -77,8 +85,9 @@ Other targets:
 | `make psr CORNER=ss TEMP=125 VIN=1.8` | PSR bench at the configured corner of that process, at that temperature and supply |
 | `make corners` | every specification bench at every corner |
 | `make testmode` | decoder image for ngspice, then the decoder testbenches |
-| `make crossings` | each block bench and the PSR bench at the crossings of the ranges, recorded in `doc/crossings.md`, misses included |
-| `make plots` | the datasheet's curves at tt |
+| `make crossings` | each block bench and the PSR bench at the 47 crossings of the ranges, on the extracted core, recorded in `doc/crossings.md`, misses included |
+| `make layout` | the drawn core into `build/layout`, its picture in `doc/core.png` and its own sign-off |
+| `make plots` | the datasheet's curves and the picture of the core |
 
 The decoder image is loaded by an absolute path that ngspice lowercases, so the checkout must
 sit under a path without capitals.
@@ -87,10 +96,11 @@ sit under a path without capitals.
 
 | Path | Contents |
 |---|---|
+| `layout/` | `core.py`, which draws the pass array and the bulk amplifier with KLayout's database module |
 | `cells/` | one subcircuit a block, the top `ferrule.spice`, and `gen_arrays.py`, which types out the pass array and the divider |
 | `rtl/` | `ferrule_testmode.sv` and its make fragment |
 | `tb/` | the decoder's self-checking and reset testbenches |
 | `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the block benches and rows that both configurations include, the crossings configuration |
 | `ferrule/` | measurements in Python, tested in `tests/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
+| `signoff/` | the sign-off configurations (the whole macro, and the drawn core alone), the copy of the locked limits, and the pending list |
 | `doc/` | datasheet, design review, crossings record, design notes and plots |
