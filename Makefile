@@ -19,6 +19,9 @@ all: netlists testmode-cosim venv gds
 
 include rtl/testmode.mk
 
+# decoder hardened with OpenROAD-flow-scripts: make flow
+include flow/flow.mk
+
 # generated netlists and stimuli, committed with their generators
 netlists: venv
 	python3 cells/gen_arrays.py
@@ -59,6 +62,15 @@ crossings: netlists venv gds
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1
 	python3 doc/crossings.py $(CROSSINGS_OUT) "$(CROSSING_BENCHES)" doc/crossings.md "$(CROSSINGS_TREE)"
 	tail -n 3 $(CROSSINGS_OUT).log
+
+# behavioural model against the extracted transistors at one corner: make model CORNER=ff
+# The run folder is named after the corner and the row's supply, hence the wildcard.
+.PHONY: model
+MODEL_OUT = $(BUILD)/model/$(CORNER_NAME)
+
+model: netlists venv gds
+	$(SIGNOFF) sim signoff/ferrule.toml model --corner $(CORNER_NAME) --out $(MODEL_OUT)
+	python3 -m ferrule.model plot $(MODEL_OUT)/spec/model/$(CORNER_NAME)_* doc/model_$(CORNER_NAME)
 
 # drawn core: GDS into build/layout, which every bench of the sign-off simulates
 # extracted. KLayout runs the script, so the venv needs no klayout module.

@@ -53,5 +53,12 @@ alter iprobe ac = 1
 ac lin 1 200k 200k
 let rout_kohm = mag(v(bulk))*1e-3
 echo "rout_kohm = $&rout_kohm"
+
+* bulk-to-current admittance of the array, from the same run (code 3)
+let yb = i(vout)/v(bulk)
+let yb_re = real(yb)*1e3
+let yb_im = imag(yb)*1e3
+echo "yb_re_ms = $&yb_re"
+echo "yb_im_ms = $&yb_im"
 .endc
 .end

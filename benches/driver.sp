@@ -60,5 +60,27 @@ alter vctrl dc = $ctrl_100ua
 op
 let idrive_ua = i(vsense)*1e6
 echo "driver_100ua_ua = $&idrive_ua"
+
+* complex currents and node gains at 10 mA and 200 kHz, one source at a time, for the model's fit
+alter vctrl dc = $ctrl_10ma
+set sources = ( vctrl vin vout )
+set inputs = ( ctrl vin vout )
+foreach n 1 2 3
+  alter $sources[$n] ac = 1
+  ac lin 1 200k 200k
+  let i_re = real(i(vout))*1e3
+  let i_im = imag(i(vout))*1e3
+  let gate_re = real(v(gate))
+  let gate_im = imag(v(gate))
+  let bulk_re = real(v(bulk))
+  let bulk_im = imag(v(bulk))
+  echo "$inputs[$n]_i_re_ms = $&i_re"
+  echo "$inputs[$n]_i_im_ms = $&i_im"
+  echo "$inputs[$n]_gate_re = $&gate_re"
+  echo "$inputs[$n]_gate_im = $&gate_im"
+  echo "$inputs[$n]_bulk_re = $&bulk_re"
+  echo "$inputs[$n]_bulk_im = $&bulk_im"
+  alter $sources[$n] ac = 0
+end
 .endc
 .end

@@ -48,5 +48,31 @@ let gm_inn = @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_out = @m.xdut.xea.xinn.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xdut.xea.xload2.msky130_fd_pr__nfet_01v8[gds]
 let ea_gain = gm_inn/gds_out
 echo "ea_gain = $&ea_gain"
+let vout_dc = v(vout)
+let beta = v(xdut.fb)/v(vout)
+echo "vout_dc_v = $&vout_dc"
+echo "divider_beta = $&beta"
+
+* gain at 200 kHz in the loop, driven from vref
+alter vref ac = 1
+ac lin 1 200k 200k
+let gain = v(xdut.ea_out)/(v(vref) - v(xdut.fb))
+let gain_mag = mag(gain)
+let gain_deg = 180/pi*cph(gain)
+echo "ea_gain_200k = $&gain_mag"
+echo "ea_deg_200k = $&gain_deg"
+alter vref ac = 0
+
+* output and input error with the supply driven, for the supply feedthrough
+alter vin ac = 1
+ac lin 1 200k 200k
+let out_re = real(v(xdut.ea_out))
+let out_im = imag(v(xdut.ea_out))
+let err_re = real(v(vref) - v(xdut.fb))
+let err_im = imag(v(vref) - v(xdut.fb))
+echo "vin_out_re = $&out_re"
+echo "vin_out_im = $&out_im"
+echo "vin_err_re = $&err_re"
+echo "vin_err_im = $&err_im"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves at the typical corner, from fresh signoff sim runs."""
+"""Datasheet curves, from fresh signoff sim runs of the checked-out tree."""
 import subprocess
 import sys
 from pathlib import Path
@@ -15,56 +15,113 @@ from ferrule.loop import middlebrook  # noqa: E402
 from ferrule.wrdata import read_wrdata, vector  # noqa: E402
 
 OUT = ROOT / "build" / "plots"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CASES = ("k0", "k1", "k2", "k3", "off")
 
 
-def run(bench):
+def run(bench, corners="tt"):
     folder = OUT / bench
-    subprocess.run(["signoff", "sim", "signoff/ferrule.toml", bench, "--corner", "tt",
+    subprocess.run(["signoff", "sim", "signoff/ferrule.toml", bench, "--corner", corners,
                     "--samples", "0", "--out", str(folder)], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     return folder / "spec" / bench
 
 
-def psr():
-    runs = run("psr") / "tt_vdd_1.8"
-    fig, axis = plt.subplots(figsize=(6, 4))
-    for case in ("k0", "k1", "k2", "k3", "off"):
-        data = read_wrdata(runs / f"psr_{case}_hi.dat")
-        label = "bulk path off" if case == "off" else f"code {case[1]}"
-        axis.semilogx(data["frequency"], 20 * np.log10(np.abs(vector(data, "vout"))), label=label)
-    axis.axvline(200e3, color="gray", linewidth=0.5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSR (dB)")
-    axis.set_title("Supply rejection, tt, 10 mA, 100 mOhm ESR")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend()
+def one_folder(parent, pattern):
+    found = sorted(parent.glob(pattern))
+    if len(found) != 1:
+        raise SystemExit(f"plots: expected one run folder {parent}/{pattern}, found {len(found)}")
+    return found[0]
+
+
+def label(case):
+    return "bulk path off" if case == "off" else f"code {case[1]}"
+
+
+def finish(fig, name):
     fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "psr_tt.png", dpi=90)
+    fig.savefig(DOC / name, dpi=80)
+    plt.close(fig)
+
+
+def psr():
+    runs = run("psr", ",".join(CORNERS))
+    fig, axes = plt.subplots(1, 3, figsize=(11, 3.6), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        folder = one_folder(runs, f"{corner}_vdd_1.8")
+        for case in CASES:
+            data = read_wrdata(folder / f"psr_{case}_hi.dat")
+            axis.semilogx(data["frequency"], 20 * np.log10(np.abs(vector(data, "vout"))),
+                          label=label(case))
+        axis.axvline(200e3, color="gray", linewidth=0.5)
+        axis.set_title(f"{corner}, 1.8 V, 10 mA, 100 mOhm")
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("PSR (dB)")
+    axes[0].legend(fontsize=8)
+    finish(fig, "psr.png")
 
 
 def loop():
     runs = run("loop")
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for folder, label in (("tt_esr_0.01_iload_0.01", "10 mA"), ("tt_esr_0.01_iload_0.0001", "0.1 mA")):
-        data = read_wrdata(runs / folder / "loop_k2.dat")
-        t = middlebrook(vector(data, "tv"), vector(data, "ti"))
-        gain.semilogx(data["frequency"], 20 * np.log10(np.abs(t)), label=label)
-        phase.semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(t))), label=label)
+    for load, load_name in (("0.01", "10 mA"), ("0.0001", "0.1 mA")):
+        for esr, esr_name in (("0.01", "10 mOhm"), ("0.1", "100 mOhm")):
+            data = read_wrdata(one_folder(runs, f"tt_esr_{esr}_iload_{load}") / "loop_k2.dat")
+            t = middlebrook(vector(data, "tv"), vector(data, "ti"))
+            name = f"{load_name}, {esr_name}"
+            gain.semilogx(data["frequency"], 20 * np.log10(np.abs(t)), label=name)
+            phase.semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(t))), label=name)
     gain.axhline(0, color="gray", linewidth=0.5)
     gain.set_ylabel("|T| (dB)")
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.set_title("Loop gain, tt, code 2, 10 mOhm ESR")
+    gain.set_title("Loop gain, tt, code 2")
     for axis in (gain, phase):
         axis.grid(True, which="both", linewidth=0.3)
-        axis.legend()
-    fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "loop_tt.png", dpi=90)
+    gain.legend(fontsize=8)
+    finish(fig, "loop.png")
+
+
+def startup():
+    runs = run("startup")
+    fig, axis = plt.subplots(figsize=(6, 3.5))
+    for load, name in (("150", "150 Ohm (10 mA)"), ("15000", "15 kOhm (0.1 mA)")):
+        data = read_wrdata(one_folder(runs, f"tt_rload_{load}") / "startup.dat")
+        axis.plot(data["time"] * 1e6, vector(data, "vout"), label=name)
+    axis.set_xlim(0, 100)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (V)")
+    axis.set_title("Start-up, tt, 10 us supply ramp, code 2")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    finish(fig, "startup.png")
+
+
+def line():
+    folder = one_folder(run("line"), "tt*")
+    fig, (supply, output) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for case in CASES[:4]:
+        data = read_wrdata(folder / f"line_{case}_full.dat")
+        time = data["time"] * 1e6
+        if case == "k0":
+            supply.plot(time, vector(data, "vin"), label="vin")
+            supply.plot(time, vector(data, "xdut.bulk"), label="well, code 0")
+        vout = vector(data, "vout")
+        output.plot(time, (vout - vout[0]) * 1e3, label=label(case))
+    supply.set_ylabel("V")
+    output.set_ylabel("vout change (mV)")
+    output.set_xlabel("time (us)")
+    supply.set_title("Line transient, tt, 10 mA, 1.95 to 1.75 V in 1 us")
+    for axis in (supply, output):
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
+    finish(fig, "line.png")
 
 
 def system():
-    runs = run("system") / "tt"
-    data = read_wrdata(runs / "system.dat")
+    data = read_wrdata(run("system") / "tt" / "system.dat")
     time = data["time"] * 1e6
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     top.plot(time, vector(data, "vout"), label="vout")
@@ -80,14 +137,28 @@ def system():
     top.set_title("Whole circuit with the decoder, tt")
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
-    fig.tight_layout()
-    fig.savefig(ROOT / "doc" / "system_tt.png", dpi=90)
+    finish(fig, "system_tt.png")
+
+
+def model():
+    folder = one_folder(run("model"), "tt*")
+    subprocess.run([sys.executable, "-m", "ferrule.model", "plot", str(folder), str(DOC / "model_tt")],
+                   cwd=ROOT, check=True)
+
+
+def core():
+    subprocess.run(["klayout", "-zz", "-r", "layout/core.py", "-rd", "png=doc/core.png"],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
 
 
 def main():
     psr()
     loop()
+    startup()
+    line()
     system()
+    model()
+    core()
     return 0
 
 
