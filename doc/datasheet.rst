@@ -1,12 +1,19 @@
 ferrule datasheet
 =================
 
-ferrule regulates a 1.75 to 1.95 V input down to 1.5 V for loads of 0 to 10 mA, into an external
-1 uF capacitor with 10 to 100 mOhm ESR. A bulk-driven pfet_01v8 pass array cancels the supply
-ripple that reaches the output through its own output conductance. Every figure here comes from
-``signoff run signoff/ferrule.toml``, run by ``make test`` on a clean clone of commit 3735d0c
-(2026-12-24), on the schematic netlists
-with estimated wire loads, unless it names another run. No figure comes from an extracted layout.
+ferrule is a low-dropout regulator hard macro on SKY130. It regulates a 1.75 to 1.95 V input down
+to 1.5 V for loads of 0 to 10 mA, into an external 1 uF capacitor with 10 to 100 mOhm ESR. A
+bulk-driven pfet_01v8 pass array cancels the supply ripple that reaches the output through its
+own output conductance, so the rejection at 200 kHz is better than -58 dB over every corner and
+crossing of the ranges. A serial test mode switches the cancellation off and steps an on-chip
+load sink, so that both can be measured on every part.
+
+Every figure here comes from ``signoff run signoff/ferrule.toml`` and ``signoff run
+signoff/core.toml``, run by ``make test`` on a clean clone of commit 3602455 (2026-12-25), unless
+it names another run. In that run the pass array and the bulk amplifier are simulated from their
+drawn layout, extracted with capacitance only, in every bench, and the other blocks from their
+schematic netlists with estimated wire loads. The model's figures come from its own bench in the
+same run, and the decoder's from Icarus and from OpenROAD in the same run.
 
 Pins
 ----
@@ -42,19 +49,65 @@ Pins
      - input
      - from the test-mode decoder; low in the field
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+   * - Input supply vin
+     - 1.75 V
+     - 1.8 V
+     - 1.95 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Load current
+     - 0
+     -
+     - 10 mA
+   * - Output capacitor
+     -
+     - 1 uF
+     -
+   * - Its ESR
+     - 10 mOhm
+     -
+     - 100 mOhm
+   * - vref
+     -
+     - 0.6 V
+     -
+   * - ibias
+     -
+     - 5 uA
+     -
+
+The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.75 V, -40 C, resistors and
+capacitors high) and ff_hot (ff, 1.95 V, 125 C, resistors and capacitors low). The supply
+rejection rows are taken at 1.8 V at each corner, and the accuracy rows at 1.75 V.
+
 Operation
 ---------
 
-The error amplifier compares vref with 0.4 vout from the divider and drives an NMOS common-source
-stage. Its load is a replica of one pass finger, diode-connected in a well of its own at vin, so
-the pass gate follows vin and the array mirrors the replica current about 40 to 85 times.
+The error amplifier compares vref with 0.4 vout from the divider and drives an lvt NMOS
+common-source stage. Its load is a replica of one pass finger, diode-connected in a well of its
+own at vin and held at a low VSD by an lvt cascode, so the pass gate follows vin and the array
+mirrors the replica current 118 to 181 times (driver bench, ss_cold to ff_hot).
 
 The bulk amplifier senses vin through a 5 pF MIM capacitor. Its input transistor takes a signal
-current of vin / rs1 out of a node that feeds a 1 : 20 degenerated mirror, and the mirror's
-output sinks 25 uA through a 2.6 kOhm well load. As vin rises the mirror sinks less, so the well
-moves by (1 + k) times the ripple, with k = 20 rb / rs1 scaled by the share f, about 0.6, that the input transistor's own 1 / gm leaves.
-The cancellation is complete when k equals gds / gmbs of the array. The well sits about 62 mV
-below vin, which forward-biases the pass sources by that much and no more.
+current of vin / rs1 out of a node that feeds a 1 : 24 degenerated mirror, and the mirror's
+output sinks about 27 uA through a 2.4 kOhm well load. As vin rises the mirror sinks less, so
+the well moves by (1 + k) times the ripple, with k = 24 rb / rs1 scaled by the share that the
+input transistor's own 1 / gm leaves. rs1, rb and the mirror's degeneration are all built from
+one unit resistor, so k rests on unit counts. The cancellation is complete when k equals the
+gain that nulls the ripple in the closed loop, close to gds / gmbs of the array. The well sits
+63 to 65 mV below vin, which forward-biases the pass sources by that much and no more.
 
 Bulk-gain codes
 ---------------
@@ -63,31 +116,31 @@ Bulk-gain codes
    :header-rows: 1
 
    * - trim1 trim0
-     - rs1
+     - rs1 (units)
      - k at tt
      - best at
    * - 00
-     - 69 kOhm
-     - 0.49
-     - ss at 125 C (a crossing)
-   * - 01
-     - 56 kOhm
-     - 0.59
+     - 30
+     - 0.475
      - ss_cold
+   * - 01
+     - 21
+     - 0.623
+     - tt at 125 C and ss at 1.75 V (crossings)
    * - 10
-     - 44 kOhm
-     - 0.70
+     - 15
+     - 0.785
      - tt
    * - 11
-     - 36 kOhm
-     - 0.82
+     - 10
+     - 0.999
      - ff_hot
 
-The optimum k of the array (pass bench, gds / gmbs at 10 mA and 300 mV) is 0.46 at ss_cold,
-0.61 at tt and 0.82 at ff_hot, a spread of 1.8 to 1 that the codes cover. The crossings of the
-ranges (``make crossings``, recorded in the crossings record) spread it from 0.41 at ss and
-125 C to 0.98 at ff, -40 C and 1.75 V, which is wider than the codes. PSR still meets -40 dB
-with 11.9 dB of improvement there.
+The codes step by about 1.27. Over the 47 crossings of the ranges (``make crossings`` on the
+extracted core, recorded in the crossings record) the closed loop's optimum moves from 0.435 at
+ss, 1.95 V and 125 C to 1.146 at ff, 1.75 V and -40 C, while the codes' own k moves with the
+resistor corner from 0.448 (code 0) to 1.082 (code 3). The best code gains at least 16.8 dB at
+every crossing, and the PSR is -58.4 dB at worst (ff, 1.75 V, 125 C).
 
 Electrical characteristics
 --------------------------
@@ -102,79 +155,196 @@ Electrical characteristics
      - Limit
    * - PSR at 200 kHz, best code
      - 1.8 V, 10 mA, worse ESR end
-     - -76.6 dB (code 2)
-     - -56.9 dB (ff_hot, code 3)
+     - -64.8 dB (code 2)
+     - -64.8 dB (tt); -65.5 dB (ss_cold, code 0), -67.7 dB (ff_hot, code 3)
      - -40 dB
    * - PSR with the bulk path off
      - same
-     - -39.5 dB
-     - -36.6 dB (ff_hot)
+     - -45.8 dB
+     - -40.3 dB (ff_hot)
      -
    * - PSR improvement
      - same
-     - 37.1 dB
-     - 20.4 dB (ff_hot)
+     - 19.0 dB
+     - 16.8 dB (ss_cold); 18.6 dB over 30 mismatch samples at tt
      - 10 dB
    * - PSR at 1 MHz
      - code chosen at 200 kHz
-     - -62.2 dB
-     - -61.9 dB (ss_cold)
+     - -56.9 dB
+     - -56.0 dB (ss_cold)
      - -30 dB (stretch)
    * - Output voltage
      - 1.75 V, 10 mA, 30 mismatch samples
-     - 1.491 V
-     - 1.474 to 1.507 V
+     - 1.489 to 1.510 V
+     - 1.489 to 1.510 V (ss_cold), 1.491 to 1.511 V (ff_hot)
      - 1.455 to 1.545 V
+   * - Line regulation
+     - 1.75 to 1.95 V, 10 mA
+     - 0.93 mV
+     - 1.89 mV (ff_hot)
+     -
+   * - Line transient
+     - 1.95 to 1.75 V and back in 1 us, every code, 10 and 0.1 mA
+     - 0.95 mV excursion
+     - 1.91 mV excursion, 35 us to settle within 1 mV (ff_hot)
+     -
+   * - Forward bias in the line transient
+     - same
+     - 0.138 V
+     - 0.138 V (tt)
+     - 0.25 V
    * - Phase margin
      - 0.1 and 10 mA, 10 and 100 mOhm, every code and bulk off
-     - 86.7 deg
-     - 83.0 deg (ss_cold, 10 mA, 10 mOhm)
+     - 63.0 deg
+     - 60.0 deg (ss_cold, 10 mA, 10 mOhm)
      - 45 deg
    * - Loop crossing
-     - 10 mA
-     - 200 kHz
-     -
+     - 10 mA, 10 mOhm
+     - 540 kHz
+     - 352 kHz (ff_hot) to 639 kHz (ss_cold)
      -
    * - Start-up to 2%
      - 10 us ramp, 150 Ohm and 15 kOhm
-     - 27 us
-     - 55 us (ff_hot)
+     - 16.5 us
+     - 22.1 us (ff_hot)
      - 250 us
    * - Quiescent current
      - no load, sink off, with the 5 uA bias
-     - 64.4 uA
+     - 65.2 uA
      -
      - 140 uA
    * - Driver current
      - 10 mA out
-     - 214 uA
-     - 243 uA (ss_cold)
+     - 78.6 uA
+     - 84.3 uA (ss_cold)
      - 300 uA (budget)
    * - Well offset below vin
      - 10 mA
-     - 62 mV
-     - 61 to 62 mV
+     - 64.3 mV
+     - 63.1 to 65.1 mV
      - 50 to 110 mV (budget)
    * - Bulk amplifier output resistance
      - 200 kHz
-     - 2.6 kOhm
-     - 2.85 kOhm (ss_cold)
+     - 2.39 kOhm
+     - 2.63 kOhm (ss_cold)
      - 3 kOhm (budget)
+   * - Bulk amplifier phase
+     - 200 kHz, every code, into the drawn well
+     - -1.1 deg
+     - -1.8 deg (ss_cold)
+     - 3 deg (budget)
    * - Bulk amplifier current
      -
-     - 34 uA
-     - 37.5 uA (ff_hot)
+     - 34.8 uA
+     - 37.7 uA (ff_hot)
      - 40 uA (budget)
    * - Sink current, code 7
      - vout 1.5 V
-     - 8.78 mA
-     - 9.23 mA (ff_hot)
+     - 8.76 mA
+     - 8.44 to 9.21 mA; 7.88 mA over 30 mismatch samples at tt
      - 7.4 to 10.1 mA
    * - pgood trip, rising and falling
      - at pg_tap, vref 0.6 V
-     - 0.606 and 0.593 V
-     - hysteresis 11.4 to 15.4 mV
+     - 0.606 and 0.594 V
+     - hysteresis 10.2 to 13.7 mV
      - 9.7 to 19.4 mV
+
+Every row of the sign-off
+-------------------------
+
+The table below holds every row of the specification and every row of our own in
+``signoff/ferrule.toml``, with the worst value at each corner over the row's loads, ESR ends,
+supplies and mismatch samples. A row with both bounds, or with mismatch samples, shows its
+range. Source says what the bench simulates: the extracted core (the drawn pass array and bulk
+amplifier with the other blocks' schematics), the schematic of one block, one kit device, the
+model beside the extracted core, or the decoder. The rows come from ``signoff run
+signoff/ferrule.toml`` on commit 3602455, in the bench named in the last column. Stretch rows
+gate nothing.
+
+.. include:: datasheet_rows.rst
+
+The drawn core's own rows, from ``signoff run signoff/core.toml`` in the same run, each on one
+block alone. That run also passes Magic's DRC and netgen's LVS on both blocks.
+
+.. include:: datasheet_core_rows.rst
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` runs the block benches and the psr bench at 47 crossings of the ranges, on
+the extracted core, outside CI (crossings record, run on commit 808774d, whose circuits and
+layout the later commits keep). Over the grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - PSR at 200 kHz, best code, 10 mA, the crossing's own supply
+     - -58.4 dB
+     - ff, 1.75 V, 125 C
+     - -40 dB
+   * - PSR improvement from the bulk path
+     - 16.8 dB
+     - ss, 1.8 V, -40 C
+     - 10 dB (14 dB aimed)
+   * - Bulk amplifier output resistance
+     - 2.83 kOhm
+     - ss, 1.75 V, 125 C
+     - 3 kOhm (budget)
+   * - Bulk amplifier phase at 200 kHz
+     - -2.56 deg
+     - ss, 1.75 V, 125 C
+     - 3 deg (budget)
+   * - Driver current at 10 mA
+     - 101.5 uA
+     - ff, 1.75 V, -40 C
+     - 300 uA (budget)
+   * - Pass finger VSD above Vdsat
+     - 0.071 V
+     - fs, 1.75 V, 125 C
+     - 0.05 V
+   * - Error amplifier input pair VSD above Vdsat
+     - 0.048 V (missed)
+     - fs, 1.75 V, 125 C
+     - 0.1 V
+   * - Pass finger gds / gmbs
+     - 0.358 (missed at five ss crossings)
+     - ss, 1.95 V, 125 C
+     - 0.43 to 1.10
+
+The two misses are our own rows and stay in the pending list with their attempts. At fs, 1.75 V
+and 125 C the error amplifier still has a gain of 13 and an error at fb of -0.07 mV, and every
+fix tried for its pair costs phase margin at ss_cold. The pass finger's own gds / gmbs reads
+below the closed loop's optimum, which the psr bench puts between 0.435 and 1.146 over the grid,
+and the best code gains at least 16.8 dB at every crossing.
+
+Mismatch rows use 30 samples with fixed seeds. The output at 1.75 V and 10 mA stays within
+1.4888 to 1.5112 V over tt, ss_cold and ff_hot, the bulk path gains at least 18.6 dB at tt, the
+power-good comparator falls at 0.5886 to 0.5994 V and rises at 0.6007 to 0.6113 V with 11.4 to
+12.7 mV of hysteresis, and the sink at code 7 gives 7.88 to 9.47 mA. The table of rows above
+has each of them.
+
+Behavioural model
+-----------------
+
+``model/ferrule.va`` is a linear Verilog-A model of the regulator at 10 mA, compiled with
+OpenVAF. It holds the error amplifier's gain, pole and supply feedthrough, the driver's gain and
+pole, the pass array's gm, gds and gmbs with a capacitance beside each, one gain and pole for
+each bulk code, and the divider. The ``model`` bench fits it at each corner from the ea, driver
+and bulk decks, then runs the psr deck on the model and on the transistors. Its largest PSR
+difference at 200 kHz over the four codes and the bulk path off is 0.90, 1.13 and 1.73 dB at tt, ss_cold
+and ff_hot, against 3 dB.
+
+.. image:: model_tt.png
+
+At the best code the output ripple is what is left of a cancellation, so a few percent of
+error in the uncancelled current, 0.3 to 0.6 dB with the bulk path off, grows to 1 to 2 dB.
+Away from 200 kHz the model is only indicative, because it leaves out the high-pass of the bulk
+amplifier's input and the poles above 1 MHz. ``make model CORNER=ss`` writes the fitted
+parameters of a corner, doc/model_tt.txt for tt.
 
 Test mode
 ---------
@@ -187,15 +357,78 @@ a stuck or cycling data pin cannot unlock it. For example, entering the bulk-off
 bits 1101 0011 1010 0100 1000 and a load strobe. The sink steps 1.25 mA a code, and the external
 load should be 1 mA or less while it runs, so the pass current stays within 10 mA.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Decoder pin
+     - Direction
+     - Description
+   * - rst_n
+     - input
+     - asynchronous clear, active low
+   * - test_clk
+     - input
+     - tester strobe, up to 50 MHz
+   * - test_data
+     - input
+     - serial key and payload
+   * - test_load
+     - input
+     - high on the strobe that loads or clears the payload
+   * - bulk_off
+     - output
+     - to the macro's bulk_off pin
+   * - sink[2:0]
+     - output
+     - to the macro's sink2 to sink0 pins
+
+The decoder is hardened on sky130hd by the stock OpenROAD flow (``make flow``), with a 20 ns
+test clock, input and output delays of 4 ns, the ss, 1.60 V, -40 C and ff, 1.95 V, -40 C
+libraries and a 5% derate at both. In the run above the routed decoder has 0 DRC and
+antenna violations, a worst setup slack of 9.54 ns and a worst hold slack of
+0.231 ns over both corners. The flow's own LVS step is left out, because KLayout stops
+on the platform's cell netlist as installed. The self-checking testbench and the reset test in
+Icarus report no failure and no unknown output after reset.
+
+Drawn core
+----------
+
+.. image:: core.png
+
+The pass array (left) and the bulk amplifier (right) are drawn by ``layout/core.py`` and judged
+on their own by ``signoff run signoff/core.toml``, which runs Magic's DRC, netgen's LVS and a
+capacitance-only extraction, then one row on each block alone. In the run of commit 3602455
+both blocks are DRC and LVS clean, the drawn well loads the bulk amplifier with 4.82 to 4.85 pF,
+and the amplifier's phase into a stand-in for that well is -2.26 degrees at worst (ss_cold). The
+pass array takes 3157 um2 and the bulk amplifier 22105 um2, most of it the 50 by 50 um coupling
+capacitor and the unit resistor strings.
+
 Typical curves
 --------------
 
-.. image:: psr_tt.png
+The curves come from ``make plots`` (doc/plots.py), which runs the benches of the sign-off
+configuration with the extracted core, on the circuits, benches and model of commit 3602455,
+the commit of the run above. The picture of the core and the model's plot come from the same
+command.
 
-.. image:: loop_tt.png
+.. image:: psr.png
+
+Supply rejection of each code and with the bulk path off, at the three corners. The best
+code's notch lies between 100 and 200 kHz, and above 1 MHz the output capacitor and its ESR
+set the rejection whatever the code.
+
+.. image:: loop.png
+
+.. image:: startup.png
+
+.. image:: line.png
+
+In the line transient the well first follows the supply step by (1 + k) times, then returns to
+its offset below vin as the bulk amplifier's coupling capacitor recharges. The output moves by
+less than 1 mV at tt for every code.
 
 .. image:: system_tt.png
 
-The last plot is the whole-circuit run at tt (``make plots``): start-up with 20 mV of 200 kHz
-ripple on vin and 10 mA, a wrong key, the bulk path off and on again, the load dropping to 1 mA
-at 300 us, and sink codes 1, 3 and 7 before a wrong key clears the test mode.
+The last plot is the whole-circuit run at tt: start-up with 20 mV of 200 kHz ripple on vin and
+10 mA, a wrong key, the bulk path off and on again, the load dropping to 1 mA at 300 us, and
+sink codes 1, 3 and 7 before a wrong key clears the test mode.

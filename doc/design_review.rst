@@ -75,7 +75,9 @@ The plan
      - At the best code the PSR is a residual, so a 1% error in the bulk gain moves it by 3.5 to 5%
      - medium
      - The model fits the pass with its driver and the complex bulk gain of each code
-     - not built yet (pending)
+     - model bench (run of commit 3602455): 0.90, 1.13 and 1.73 dB at tt, ss_cold and ff_hot
+       over every code and bulk off. The planted sign slip in the fit is caught by
+       model_psr_agreement
    * - The system bench loads the regulator past its rating
      - 10 mA external and 8.75 mA of sink
      - low

@@ -28,15 +28,15 @@ def entry(text, about):
 def test_worst_of_a_max_row_is_the_highest(tmp_path):
     cells = entry(make_table(tmp_path), "PSR at 200 kHz")
     assert cells[1] == "at most -40 dB"
-    assert cells[2] == "-55"
-    assert cells[3] == "-38.5 (missed)"
-    assert cells[4] == "-70"
+    assert cells[2] == "-55.00"
+    assert cells[3] == "-38.50 (missed)"
+    assert cells[4] == "-70.00"
 
 
 def test_worst_of_a_min_row_is_the_lowest(tmp_path):
     cells = entry(make_table(tmp_path), "PSR improvement")
-    assert cells[2] == "10.5"
-    assert cells[4] == "9 (missed)"
+    assert cells[2] == "10.50"
+    assert cells[4] == "9.000 (missed)"
 
 
 def test_worst_in_either_order(tmp_path):
@@ -45,17 +45,17 @@ def test_worst_in_either_order(tmp_path):
     header, body = lines[0], lines[1:]
     swapped.write_text("\n".join([header] + body[::-1]) + "\n")
     cells = entry(make_table(tmp_path, swapped), "PSR at 200 kHz")
-    assert cells[2] == "-55"
+    assert cells[2] == "-55.00"
     cells = entry(make_table(tmp_path, swapped), "PSR improvement")
-    assert cells[2] == "10.5"
+    assert cells[2] == "10.50"
 
 
 def test_window_row_and_sources(tmp_path):
     text = make_table(tmp_path)
     cells = entry(text, "Sink at code 7")
     assert cells[1] == "7.4 to 10.1"
-    assert cells[3] == "8.44"
-    assert cells[4] == "10.5 (missed)"
+    assert cells[3] == "8.440"
+    assert cells[4] == "10.50 (missed)"
     assert cells[5] == "schematic"
     assert entry(text, "PSR at 200 kHz")[5] == "extracted core"
     assert entry(text, "Pass k")[5] == "kit device"

@@ -27,11 +27,12 @@ on every part.
 ## Results
 
 Every figure below comes from `signoff run signoff/ferrule.toml`, run by `make test` on a clean
-clone of commit 808774d on 2026-12-25. The pass array and the bulk amplifier are simulated from
-their drawn layout, extracted with capacitance only, in every bench. The error amplifier, the
-driver, the divider, the sink and the power-good comparator are still schematic netlists with
-estimated wire loads. No figure comes from the model. Worst means the worst corner of tt,
-ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 125 C, low).
+clone of commit 3602455 on 2026-12-25, the same run as the datasheet's. The pass array and the
+bulk amplifier are simulated from their drawn layout, extracted with capacitance only, in every
+bench. The error amplifier, the driver, the divider, the sink and the power-good comparator are
+still schematic netlists with estimated wire loads. The model's row compares the model with the
+extracted core in the same run. Worst means the worst corner of tt, ss_cold (ss, 1.75 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.95 V, 125 C, low).
 
 | Row | Limit | Worst | At | Typical (tt) | Source |
 |---|---|---|---|---|---|
@@ -46,10 +47,10 @@ ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.95 
 | Quiescent current | at most 140 uA | 65.2 uA | tt | 65.2 uA | extracted core |
 | Pass source-bulk forward bias, every bench of the specification | at most 0.25 V | 0.075 V | ss_cold, system | 0.071 V | extracted core |
 | Whole circuit with the decoder, output error | at most 3% | 0.65% | ff_hot | 0.31% | extracted core |
-| Model against transistors, PSR at 200 kHz | at most 3 dB | not built | | | pending |
+| Model against transistors, PSR at 200 kHz | at most 3 dB | 1.73 dB | ff_hot, 1.8 V | 0.90 dB | model and extracted core |
 | Decoder testbench failures | 0 | 0 | | 0 | Icarus |
 | Decoder outputs unknown after reset | 0 | 0 | | 0 | Icarus |
-| Decoder flow: violations, setup and hold slack | 0, 0 ns, 0 ns | not built | | | pending |
+| Decoder flow: violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 9.54 ns, 0.231 ns | worst of ss and ff cells, 5% derate | | OpenROAD, routed |
 
 The block benches add rows of our own for the budgets that these figures rest on (error
 amplifier headroom and input-pair margin, driver current, bulk offset, output resistance, phase
@@ -61,15 +62,18 @@ configuration, signoff/core.toml (kind analog), which passes DRC, LVS and its ro
 alone. The datasheet has the figures and the curves, and the crossings record has the grid of
 47 crossings of the ranges.
 
-Sign-off reports SIGNOFF OPEN today. Only SIGNOFF PASS is signed off. What is not built or not
-met stands in `signoff/pending`, which `make test` prints: the model and its planted fault, the
-decoder's flow, and two misses of our own rows at crossings of the ranges.
+Sign-off reports SIGNOFF PASS on both configurations, and only SIGNOFF PASS is signed off. Every
+row of the specification is built. What is not met stands in `signoff/pending`, which `make
+test` prints: two of our own rows at crossings of the ranges, each with its figure and three
+recorded attempts.
 
 ## Use
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus Verilog 13 (the
 d_cosim decoder runs through ngspice's ivlng), KLayout (it runs the drawing script), Magic and
-Netgen (signoff runs them on the drawn core), the SKY130 kit under `$PDK_ROOT` (sky130A), and
+Netgen (signoff runs them on the drawn core), OpenVAF (it compiles the model), Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the decoder's flow, on sky130hd), the
+SKY130 kit under `$PDK_ROOT` (sky130A), and
 `signoff`, the project's sign-off command, whose last line is its verdict. `make` installs the
 Python packages (numpy, scipy, pytest, matplotlib) into `build/venv` by itself.
 
@@ -87,6 +91,8 @@ Other targets:
 | `make testmode` | decoder image for ngspice, then the decoder testbenches |
 | `make crossings` | each block bench and the PSR bench at the 47 crossings of the ranges, on the extracted core, recorded in `doc/crossings.md`, misses included |
 | `make layout` | the drawn core into `build/layout`, its picture in `doc/core.png` and its own sign-off |
+| `make model CORNER=ss` | the model fitted at one corner against the extracted transistors, its parameters and plot in `doc/` |
+| `make flow` | the decoder through the OpenROAD flow into `build/flow`, with its timing at both corners |
 | `make plots` | the datasheet's curves and the picture of the core |
 
 The decoder image is loaded by an absolute path that ngspice lowercases, so the checkout must
@@ -99,8 +105,10 @@ sit under a path without capitals.
 | `layout/` | `core.py`, which draws the pass array and the bulk amplifier with KLayout's database module |
 | `cells/` | one subcircuit a block, the top `ferrule.spice`, and `gen_arrays.py`, which types out the pass array and the divider |
 | `rtl/` | `ferrule_testmode.sv` and its make fragment |
+| `model/` | the Verilog-A model and the subcircuit that gives it the macro's pins |
+| `flow/` | the decoder's flow settings, constraints and timing script |
 | `tb/` | the decoder's self-checking and reset testbenches |
 | `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the block benches and rows that both configurations include, the crossings configuration |
-| `ferrule/` | measurements in Python, tested in `tests/` |
+| `ferrule/` | measurements, the model's fit and the flow's report reader in Python, tested in `tests/` |
 | `signoff/` | the sign-off configurations (the whole macro, and the drawn core alone), the copy of the locked limits, and the pending list |
-| `doc/` | datasheet, design review, crossings record, design notes and plots |
+| `doc/` | datasheet with its generated table of rows, design review, crossings record, design notes, plots and their scripts |
