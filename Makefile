@@ -12,7 +12,7 @@ CORNER ?= tt
 CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN))
 
-.PHONY: all netlists venv test psr corners testmode crossings plots gds layout clean
+.PHONY: all netlists venv test psr corners testmode crossings model plots gds layout clean
 
 all: netlists testmode-cosim venv gds
 	$(SIGNOFF) sim signoff/ferrule.toml system --corner tt
@@ -65,7 +65,6 @@ crossings: netlists venv gds
 
 # behavioural model against the extracted transistors at one corner: make model CORNER=ff
 # The run folder is named after the corner and the row's supply, hence the wildcard.
-.PHONY: model
 MODEL_OUT = $(BUILD)/model/$(CORNER_NAME)
 
 model: netlists venv gds

@@ -1,4 +1,4 @@
-"""Measurements on the ngspice output of the ferrule benches."""
+"""Measurements on the output of the ferrule benches: ngspice runs, the model's fit and the decoder's flow."""
 
 import math
 import sys
