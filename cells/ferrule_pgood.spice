@@ -23,7 +23,7 @@ Xinn first inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=2.32 as=3.
 * the pair's well to the substrate, about 20 x 12 um
 Xwell_pair vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=240 perim=64
 
-* mirror load, ten units a side
+* mirror load, eight units a side
 Xdiode1 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode2 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode3 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,8 +32,6 @@ Xdiode5 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29
 Xdiode6 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode7 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdiode8 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdiode9 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdiode10 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror1 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror2 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror3 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,23 +40,24 @@ Xmirror5 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.2
 Xmirror6 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror7 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror8 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmirror9 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmirror10 first diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hysteresis
 * One extra unit joins the diode side while the output is high and the mirror
-* side while it is low, so the mirror ratio flips between 10/11 and 11/10.
-* That is about 13 mV at inp, 11 to 16 mV over the corners.
+* side while it is low, so the mirror ratio flips between 8/9 and 9/8.
+* The step is a fixed current ratio, so at inp it scales with the pair's Id/gm,
+* which is 14% lower at ss_cold and 16% higher at ff_hot than at tt (moderate
+* inversion). Ten units gave 10.2 mV at ss_cold. Eight give 14.5 mV at tt and
+* 12.4 to 16.7 mV at the extremes, 11.8 to 17.4 mV over 30 samples.
 Xdiode_hys diode_hys diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror_hys first_hys diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a unit carries about 50 nA, so the switches are minimum width
+* a unit carries about 60 nA, so the switches are minimum width
 Xswitch_diode diode state diode_hys vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xswitch_mirror first state_b first_hys vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
-* 21 units wide, so at the trip it carries about its load current and the
-* trip centre stays within 2 mV of inn
-Xgain second first vss vss sky130_fd_pr__nfet_01v8 L=4 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+* 17 units wide, twice the diode side's 8.5 units on average, so at the trip it
+* carries about its load current and the trip centre stays within 2 mV of inn
+Xgain second first vss vss sky130_fd_pr__nfet_01v8 L=4 W=17 nf=1 ad=4.93 as=4.93 pd=34.58 ps=34.58
 Xload second pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * While the supply ramps the bias legs carry almost nothing and second would
 * lag vin below the inverter's threshold, so out pulsed high near 0.9 V.

@@ -14,5 +14,6 @@ over 7.88 to 9.47 mA.
 
 In the comparator the lvt input pair was 4 um wide at L 1 and carried about 0.5 uA. At W 16 and
 L 2 the falling trip spread over 0.588 to 0.600 V (91.2% to 92.9% of vout), the rising trip over
-0.600 to 0.612 V, and the hysteresis stayed within 11.0 to 12.5 mV. Both are now held by rows
-with 30 samples at tt.
+0.600 to 0.612 V, and the hysteresis stayed within 11.0 to 12.5 mV (ten-unit mirror load, at tt).
+Both are held by rows with 30 samples, which now run at ss_cold and ff_hot as well (note "Power-good
+hysteresis at the slow cold corner").
