@@ -40,6 +40,10 @@ let ea_out_v = v(xdut.ea_out)
 echo "pair_margin_v = $&pair_margin_v"
 echo "ea_out_v = $&ea_out_v"
 
+* current limit idle at full load: its clamp's VSG
+let clamp_vsg = v(vin) - v(xdut.xlimit.detect)
+echo "limit_clamp_vsg_v = $&clamp_vsg"
+
 let offset_mv = (v(xdut.fb) - v(vref))*1e3
 echo "fb_error_mv = $&offset_mv"
 

@@ -25,10 +25,12 @@ rl vout 0 {rload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(xdut.bulk)
+save v(vin) v(vout) v(xdut.bulk) i(vin)
 tran 50n 400u 0 200n uic
 let forward = vecmax(v(vin) - v(xdut.bulk))
 echo "forward_bias_v = $&forward"
+let peak_ma = -vecmin(i(vin))*1e3
+echo "peak_supply_ma = $&peak_ma"
 wrdata startup.dat v(vout)
 .endc
 .end

@@ -29,12 +29,16 @@ bload vout 0 i = v(vout)*v(load_ctl)/150
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(pgood) v(bulk_off) v(sink0) v(sink1) v(sink2) v(ibias) v(xdut.bulk) i(vramp)
+save v(vin) v(vout) v(pgood) v(bulk_off) v(sink0) v(sink1) v(sink2) v(ibias) v(xdut.bulk) i(vramp) v(xdut.xlimit.detect)
 tran 50n 620u 0 100n
 let forward = vecmax(v(vin) - v(xdut.bulk))
 echo "forward_bias_v = $&forward"
 meas tran pgood_ramp max v(pgood) from=0 to=8u
 echo "pgood_ramp_v = $&pgood_ramp"
+
+* the current limit acts during the start-up ramp only, never at the sink steps
+let clamp_vsg = v(vin) - v(xdut.xlimit.detect)
+meas tran limit_clamp_vsg_v max clamp_vsg from=90u to=620u
 let nbias = v(ibias)
 let isupply = -i(vramp)
 wrdata system.dat v(vout) v(pgood) v(bulk_off) v(sink0) v(sink1) v(sink2) v(vin) nbias isupply

@@ -18,9 +18,9 @@ their drawn layout, extracted with capacitance only, and the other blocks from t
 schematic netlists. It runs the configuration benches/crossings.toml with the benches
 {benches}. The 47 crossings are five processes by three supplies (1.75, 1.8 and 1.95 V) by
 three temperatures (-40, 27 and 125 C), with resistors and capacitors high at ss and low at
-ff, and two more with the passives set against the transistors. Our own block rows and the
-specification's supply rejection rows are judged at each crossing's own supply, except the
-error amplifier's, which its bench takes at 1.75 V. Where the table says "on the schematic",
+ff, and two more with the passives set against the transistors. Our own block and envelope
+rows and the specification's supply rejection and start-up rows are judged at each crossing's
+own supply, except the error amplifier's, which its bench takes at 1.75 V. Where the table says "on the schematic",
 signoff means that some of the bench's blocks are schematic netlists. The tables below are
 written by doc/crossings.py from that run, failures included. The run was made on {run}.
 
