@@ -1,7 +1,12 @@
 * ferrule bulk amplifier
 * The well moves as vin + k vin. M1 senses vin through cc and takes its
 * signal current out of node z, so the mirror into the well sinks less
-* as vin rises and the well rises by 24 rb / rs1 times the signal.
+* as vin rises and the well rises by k times the signal.
+* M1's own 1 / gm adds to rs1. The bulk bench at tt fits k = 18 / (n + g)
+* within 0.3% for n units of rs1, with g = 7.5, 8.2 and 9.3 units at -40,
+* 27 and 125 C, so g is 45% of code 3's denominator. The closed loop's
+* optimum falls with temperature too, by 15% over the range against 6 to
+* 9% for the codes, so M1 is left undegenerated.
 .subckt ferrule_bulk_amp vin vss bulk trim0 trim1 bulk_off nbias
 
 * trim decode, static pins
@@ -49,7 +54,7 @@ xpz2 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 xpz3 z pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rs1, its replica and rb are units of res_high_po W 1.41 L 9.2, about 2.4 kOhm,
-* so k rests on unit counts and not on the kit's width bias
+* so the code ratios rest on unit counts and M1's 1 / gm, not on the kit's width bias
 
 * m1 replica sets the dc of m1 through its own trimmed string
 xm1r g1b g1b s1r vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58

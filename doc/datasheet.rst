@@ -103,9 +103,14 @@ mirrors the replica current 118 to 181 times (driver bench, ss_cold to ff_hot).
 The bulk amplifier senses vin through a 5 pF MIM capacitor. Its input transistor takes a signal
 current of vin / rs1 out of a node that feeds a 1 : 24 degenerated mirror, and the mirror's
 output sinks about 27 uA through a 2.4 kOhm well load. As vin rises the mirror sinks less, so
-the well moves by (1 + k) times the ripple, with k = 24 rb / rs1 scaled by the share that the
-input transistor's own 1 / gm leaves. rs1, rb and the mirror's degeneration are all built from
-one unit resistor, so k rests on unit counts. The cancellation is complete when k equals the
+the well moves by (1 + k) times the ripple. rs1, rb and the mirror's degeneration are all
+built from one unit resistor, but the input transistor's own 1 / gm adds to rs1 and does not
+scale with it. The bulk bench at tt fits all four codes within 0.3% with k = 18 / (n + g) for
+n units of rs1, where g is the input transistor's 1 / gm counted in units: 7.5 at -40 C, 8.2
+at 27 C and 9.3 at 125 C, so it is 45% of code 3's denominator. The codes therefore fall by 6
+to 9% from -40 to 125 C. The closed loop's optimum falls by 15% over the same range (psr bench
+at tt, crossings record), so the drift costs no cancellation and we left the input transistor
+undegenerated. The cancellation is complete when k equals the
 gain that nulls the ripple in the closed loop, close to gds / gmbs of the array. The well sits
 63 to 65 mV below vin, which forward-biases the pass sources by that much and no more.
 
