@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ferrule.model import (
-    CODES, OMEGA, deck, fit, parse_figures, pole_fit, polar, psr_errors, run_spice,
+    CODES, OMEGA, code_steps, deck, fit, parse_figures, pole_fit, polar, psr_errors, run_spice,
 )
 from ferrule.psr import CASES, complex_at
 from ferrule.wrdata import read_wrdata
@@ -118,6 +118,36 @@ def test_psr_errors_take_the_worst(shift, worst, case_errors):
     assert largest == pytest.approx(worst)
     for case in CASES:
         assert errors[case] == pytest.approx(case_errors.get(case, 0))
+
+
+def test_code_steps_known_answer():
+    steps = code_steps({"k0": 0.5, "k1": 0.6, "k2": 0.8, "k3": 0.9})
+    assert steps["k_step_min"] == pytest.approx(1.125)
+    assert steps["k_step_max"] == pytest.approx(4 / 3)
+
+
+def test_code_steps_in_both_orders():
+    rising = code_steps({"k0": 0.5, "k1": 0.75, "k2": 0.8, "k3": 1.0})
+    falling = code_steps({"k0": 0.5, "k1": 0.55, "k2": 0.8, "k3": 0.84})
+    assert rising["k_step_min"] == pytest.approx(0.8 / 0.75)
+    assert rising["k_step_max"] == pytest.approx(1.5)
+    assert falling["k_step_min"] == pytest.approx(1.05)
+    assert falling["k_step_max"] == pytest.approx(0.8 / 0.55)
+
+
+def test_code_steps_show_codes_out_of_order():
+    steps = code_steps({"k0": 0.9, "k1": 0.6, "k2": 0.8, "k3": 1.0})
+    assert steps["k_step_min"] == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("gains", [
+    {"k0": 0.5, "k1": 0.6, "k2": 0.8},
+    {"k0": 0.5, "k1": 0.0, "k2": 0.8, "k3": 1.0},
+    {"k0": 0.5, "k1": float("nan"), "k2": 0.8, "k3": 1.0},
+])
+def test_code_steps_refuse_missing_or_garbled(gains):
+    with pytest.raises((KeyError, ValueError)):
+        code_steps(gains)
 
 
 def test_parse_figures():
