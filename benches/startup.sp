@@ -31,6 +31,7 @@ let forward = vecmax(v(vin) - v(xdut.bulk))
 echo "forward_bias_v = $&forward"
 let peak_ma = -vecmin(i(vin))*1e3
 echo "peak_supply_ma = $&peak_ma"
-wrdata startup.dat v(vout)
+let isupply = -i(vin)
+wrdata startup.dat v(vout) isupply
 .endc
 .end

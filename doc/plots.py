@@ -86,17 +86,40 @@ def loop():
 
 def startup():
     runs = run("startup")
-    fig, axis = plt.subplots(figsize=(6, 3.5))
+    fig, (output, supply) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for load, name in (("150", "150 Ohm (10 mA)"), ("15000", "15 kOhm (0.1 mA)")):
         data = read_wrdata(one_folder(runs, f"tt_rload_{load}") / "startup.dat")
-        axis.plot(data["time"] * 1e6, vector(data, "vout"), label=name)
-    axis.set_xlim(0, 100)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("vout (V)")
-    axis.set_title("Start-up, tt, 10 us supply ramp, code 2")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8)
+        time = data["time"] * 1e6
+        output.plot(time, vector(data, "vout"), label=name)
+        supply.plot(time, vector(data, "isupply") * 1e3, label=name)
+    supply.set_xlim(0, 120)
+    supply.set_xlabel("time (us)")
+    output.set_ylabel("vout (V)")
+    supply.set_ylabel("supply current (mA)")
+    output.set_title("Start-up, tt, 10 us supply ramp, code 2")
+    for axis in (output, supply):
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
     finish(fig, "startup.png")
+
+
+def load_response():
+    fig, axes = plt.subplots(1, 2, figsize=(11, 3.8))
+    titles = {"sink_step": "Test sink code 0 to 7 and back, 1 mA external",
+              "load_step": "External load 0.1 to 10 mA and back in 1 us"}
+    for axis, bench in zip(axes, ("sink_step", "load_step")):
+        runs = run(bench, ",".join(CORNERS))
+        for corner in CORNERS:
+            data = read_wrdata(one_folder(runs, corner) / f"{bench}.dat")
+            time, vout = data["time"] * 1e6, vector(data, "vout")
+            axis.plot(time, (vout - np.interp(45, time, vout)) * 1e3, label=corner)
+        axis.set_xlim(40, 250)
+        axis.set_xlabel("time (us)")
+        axis.set_ylabel("vout change (mV)")
+        axis.set_title(titles[bench], fontsize=10)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(fontsize=8)
+    finish(fig, "load_response.png")
 
 
 def line():
@@ -155,6 +178,7 @@ def main():
     psr()
     loop()
     startup()
+    load_response()
     line()
     system()
     model()
