@@ -20,7 +20,7 @@ xbulk vin 0 bulk trim0 trim1 bulk_off ibias ferrule_bulk_amp
 xdivider vout 0 pg_tap fb ferrule_divider
 xsink vout 0 sink0 sink1 sink2 ibias vin ferrule_sink
 xminload vin 0 vout bulk ferrule_minload
-xlimit vin 0 vout gate bulk ibias ferrule_limit
+xlimit vin 0 vout gate gate bulk ibias ferrule_limit
 xpgood vin 0 pg_tap vref ibias pgood ferrule_pgood
 cout vout esr_node 1u
 resr esr_node 0 {esr}

@@ -8,6 +8,6 @@ xbulk vin vss bulk trim0 trim1 bulk_off ibias ferrule_bulk_amp
 xdivider vout vss pg_tap fb ferrule_divider
 xsink vout vss sink0 sink1 sink2 ibias vin ferrule_sink
 xminload vin vss vout bulk ferrule_minload
-xlimit vin vss vout gate bulk ibias ferrule_limit
+xlimit vin vss vout gate gate bulk ibias ferrule_limit
 xpgood vin vss pg_tap vref ibias pgood ferrule_pgood
 .ends ferrule
