@@ -193,3 +193,128 @@ Corners, mismatch and the drawn core
        draws the bulk amplifier's input bias resistor a tenth as long, so the input high-pass
        corner rises and the well leads vin at 200 kHz
      - ``make test``: the fault is drawn, extracted and caught by the bulk_phase row
+
+The envelope: no load to a short
+--------------------------------
+
+A review of commit 02fe86e read the netlists, benches, layout script and model and simulated
+copies of the extracted core outside the specification's benches: at no load, into a short,
+through start-up on the shared input, and through the model's fit. Its cases are C1 to C7
+below. The minimum load and the current limit that answer C1 to C3 were planned in the note
+"Minimum load and current limit" and that plan went to a second review, which got only the
+specification and the plan with its two netlists and worked cases through it on scratch
+decks with stand-ins. Its findings are D1 to D5. Unless a row names another run, the figures
+in the last column come from ``make test`` on commit 105eaec in the working tree
+(2026-12-25), where ``signoff run`` gave SIGNOFF PASS on both configurations with 66 of 66
+spec items and 5 of 5 planted faults, and from ``make crossings`` on the same circuits (the
+crossings record).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, with this cut's figure
+   * - C1. The output is not held at no load when hot
+     - ff, 1.95 V, 125 C, code 2, no external load: the array leaks more than the divider's
+       12 uA, the amplifier sits at 0.09 V and vout reads 1.545 V after 1 ms, 1.616 V after
+       6 ms, still rising, with pgood high. tt, 125 C: 1.532 V after 6 ms
+     - ferrule_minload, a gate-at-vin pass finger in the pass well, cascoded to the array's
+       VSD and mirrored 1 : 150 out of vout. A 1 uF output that only leakage holds is judged
+       from a transient that starts at 1.5 V
+     - noload_output: 1.5068, 1.5052 and 1.5147 V with no load, 1.5067, 1.5051 and 1.5140 V
+       at 10 uA (tt, ss_cold, ff_hot), no drift over the last millisecond. Supply current
+       with no load 74.4, 69.5 and 117.1 uA
+   * - C2. No current limit
+     - vout through 0.5 Ohm: 241 mA at tt, 250 mA at ss_cold, 171 mA at ff_hot, through
+       straps drawn for 10 mA
+     - ferrule_limit, a sense finger whose drain is held at vout, compared with 55 times a
+       5 uA copy of nbias, and a clamp that lifts the pass gate. A driver-current ceiling was
+       ruled out first, because the ratio of pass to driver current grows from about 110 to
+       360 to 640 into a short (note "Minimum load and current limit")
+     - short_circuit_current: 45.9, 48.7 and 41.2 mA. limit_near_regulation (output pulled to
+       1.2 V): 27.3, 29.0 and 24.9 mA. limit_idle_full_load: clamp VSG 0.082, 0.073 and
+       0.097 V at 10 mA; limit_idle_system: 0.108 V at worst through every sink step
+   * - C3. Start-up inrush on the shared input
+     - 10 us ramp into 150 Ohm and 1 uF: 203 mA at tt, 221 mA at ss_cold, 145 mA at ff_hot
+       from vin
+     - The limit bounds the charge current of the output capacitor
+     - startup_peak_current: 44.5, 49.5 and 38.4 mA. startup_settling 66.6, 61.4 and 74.0 us
+       into 150 Ohm, overshoot under 1e-7 %
+   * - C4. No circuit slip is seen through the model
+     - The model fault changes the fit's Python and the layout fault is caught by a bulk row,
+       so nothing showed that the model takes its parameters from the circuit
+     - The model bench prints the least and greatest ratio of one fitted code's bulk gain to
+       the code below, rows model_code_spacing (at least 1.15) and model_code_spacing_max (at
+       most 1.45). tests/faults/rs1_tap_swapped.patch, a deliberate test bug, takes rs1's
+       third tap in the layout script after segment 12 in place of 21
+     - model_code_spacing: 1.259, 1.276 and 1.235. Under the fault the fitted codes 1 and 2
+       nearly coincide and the least ratio reads 1.047 at tt, so the fault is caught through
+       the model bench
+   * - C5. k is not a ratio of unit counts
+     - The cell gave k = 24 rb / rs1 (2.4 to 0.8); the codes measure 0.999 to 0.475 at tt
+     - The cell, the datasheet and note "Bulk codes over the crossing grid" give
+       k = 18 / (n + g), with m1's 1 / gm worth g = 7.5, 8.2 and 9.3 units at -40, 27 and
+       125 C. m1 is left undegenerated, because the closed loop's optimum falls with
+       temperature faster than the codes do
+     - bulk bench at tt and three temperatures: the fit holds all four codes within 0.3%
+   * - C6. Load response and output noise unmeasured
+     - No bench
+     - sink_step (code 0 to 7 and back, 1 mA external) and load_step (0.1 to 10 mA and back
+       in 1 us), measured by ferrule/loadstep.py. Output noise is not built yet and waits
+       for the drawn blocks
+     - sink_step: 3.9, 3.2 and 6.0 mV below the level before the step, settled within 1 mV
+       in 0.65, 0.40 and 1.59 us. load_step: 5.8, 4.8 and 8.9 mV, settled in 3.1, 2.3 and
+       8.0 us. Overshoot under 0.004 mV, because the response is overdamped, so the
+       undershoot is the static load regulation
+   * - C7. Power-good margin at the slow corner
+     - Hysteresis 10.24 mV at ss_cold, 0.54 mV above its 9.7 mV floor, with its mismatch
+       rows at tt only
+     - Mirror load of eight units a side in place of ten, second stage 17 units wide (note
+       "Power-good hysteresis at the slow cold corner"). The three mismatch rows of the
+       comparator run at ss_cold and ff_hot as well
+     - pgood_hysteresis: 14.5, 12.4 and 16.7 mV. Over 30 samples at each corner the
+       hysteresis stays within 11.8 to 17.4 mV and the trips within 0.5868 to 0.6143 V
+   * - D1. The minimum load misses the driver's floor
+     - sf, 125 C, 1.75 and 1.95 V, no load: the driver's floor current with the amplifier at
+       its low rail, mirrored into the array, exceeds what the output draws. The first cut
+       drifted up by 2.7 mV/ms at sf, 1.95 V, 125 C (noload bench, crossing sf_1v95_125)
+     - A 1 uA pull-up on the gate node from the limit's reference diode takes that floor
+     - noload at sf_1v95_125: 1.5107 V with no load, no drift. Crossings: see the crossings
+       record
+   * - D2. The limit loop's phase margin while limiting
+     - Loop broken at the sense finger's gate into a short: 43 degrees at sf, -40 C, 1.95 V
+       on the real circuit (27 to 37 degrees with the review's stand-ins), crossing at 50 to
+       65 MHz near the pass gate's pole
+     - 0.29 pF of Miller capacitance from the comparison node to the gate. The sense finger's
+       gate got a pin of its own so that the limit_loop bench breaks the loop there by double
+       injection
+     - limit_phase_margin: 83.0, 84.7 and 82.3 degrees, crossing near 11 MHz
+   * - D3. Mismatch of the limit's mirror
+     - The comparator device alone (2 / 0.5 um lvt) moved the limit by 8.8% for one sigma of
+       its threshold, so the limit near regulation could fall to 16.8 mA at three sigma at
+       ff, 125 C, 1.95 V
+     - Mirror and comparator units of 4 / 1 um, mirror 55 : 1
+     - 30 mismatch samples of the short bench at ff_1v75_m40 and fs_1v75_125 (signoff sim of
+       benches/crossings.toml on commit 105eaec): short-circuit current 54.9 to 65.2 and 34.8
+       to 40.8 mA, limit at 1.2 V out 24.3 to 32.7 and 22.5 to 27.1 mA
+   * - D4. The clamp saturates while vin is low in the ramp
+     - ss, -40 C, 1.75 V, vin 1.14 to 1.3 V: the review's stand-in driver pulled the gate to
+       0.07 V and the pass current peaked at 58 mA
+     - None: the real driver's current falls with vin, and the peak stays under the 80 mA
+       row
+     - startup_peak_current 49.5 mA at ss_cold; crossings: see the crossings record
+   * - D5. The limit's standing current is not in the budget
+     - 7.5 uA at every corner, and 0.1 mA in the sense path at 10 mA
+     - Counted in the quiescent budget of the note "Minimum load and current limit"
+     - quiescent_current: 74.4 uA at tt (65.2 uA before the two blocks), against 140 uA
+
+Sound on checking by the plan's review: the m= copies of kit devices give exactly their
+ratios; the minimum load sinks 1.45 to 1.67 times the array's off current at ff, 125 C and
+costs picoamperes cold; its cascode holds the finger within 3 to 83 mV of vout; the limit
+holds 23 to 26 mA at 1.3 to 1.45 V out and 35 to 57 mA into the short over the five
+processes, both temperature ends and both supply ends; the limit fails safe when the bias
+arrives after the driver wakes; at 10 mA the clamp stays off; the new blocks add under
+-64 dB of ripple at vout and 1 to 2% to the gate capacitance.
