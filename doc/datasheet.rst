@@ -9,8 +9,8 @@ crossing of the ranges. A serial test mode switches the cancellation off and ste
 load sink, so that both can be measured on every part.
 
 Every figure here comes from ``signoff run signoff/ferrule.toml`` and ``signoff run
-signoff/core.toml``, run by ``make test`` on a clean clone of commit 3602455 (2026-12-25), unless
-it names another run. In that run the pass array and the bulk amplifier are simulated from their
+signoff/core.toml``, run by ``make test`` on commit 105eaec in the working tree (2026-12-25),
+unless it names another run. In that run the pass array and the bulk amplifier are simulated from their
 drawn layout, extracted with capacitance only, in every bench, and the other blocks from their
 schematic netlists with estimated wire loads. The model's figures come from its own bench in the
 same run, and the decoder's from Icarus and from OpenROAD in the same run.
@@ -114,6 +114,24 @@ undegenerated. The cancellation is complete when k equals the
 gain that nulls the ripple in the closed loop, close to gds / gmbs of the array. The well sits
 63 to 65 mV below vin, which forward-biases the pass sources by that much and no more.
 
+Two blocks hold the output over the rest of its envelope. With no load the divider draws only
+12 uA, while the pass array leaks up to 29 uA at ff and 125 C. ferrule_minload is one pass
+finger with its gate at vin in the pass well, cascoded so that it sees the array's VSD, and an
+NMOS mirror sinks 150 times its leakage from vout. It costs picoamperes cold and about 40 uA at
+ff_hot, which is why the supply current with no load rises from 74 uA at tt to 117 uA there. A
+1 uA pull-up on the pass gate, from the limit's reference, takes the driver's own floor current
+with the amplifier at its low rail, which otherwise turns the array on at sf and 125 C.
+
+ferrule_limit senses the pass current with one more finger, whose drain an lvt level shift
+holds near vout so that it sees the array's VSD. It mirrors that hundredth of the output
+current 55 : 1 against a 5 uA copy of the bias. Near 27 mA the comparison node falls and a
+PMOS clamp lifts the pass gate toward vin. During start-up the output capacitor therefore
+charges at about 25 mA, so the input sees at most 50 mA at any corner and the output settles
+in 60 to 75 us. Into a short the sense drain can no longer follow vout, the sense reads low,
+and the output sources 41 to 49 mA. The limit stays off at full load (its clamp's VSG is under
+0.11 V at 10 mA and through every sink step) and its loop keeps over 80 degrees of phase margin
+while it limits.
+
 Bulk-gain codes
 ---------------
 
@@ -150,6 +168,9 @@ every crossing, and the PSR is -58.4 dB at worst (ff, 1.75 V, 125 C).
 Electrical characteristics
 --------------------------
 
+The light-load PSR comes from ``signoff sim`` of the psr bench at ff_hot with 20 uA on the same
+commit. Every other figure is from the run named at the top.
+
 .. list-table::
    :header-rows: 1
 
@@ -160,63 +181,98 @@ Electrical characteristics
      - Limit
    * - PSR at 200 kHz, best code
      - 1.8 V, 10 mA, worse ESR end
-     - -64.8 dB (code 2)
-     - -64.8 dB (tt); -65.5 dB (ss_cold, code 0), -67.7 dB (ff_hot, code 3)
+     - -65.0 dB (code 2)
+     - -65.0 dB (tt); -65.5 dB (ss_cold, code 0), -67.5 dB (ff_hot, code 3)
      - -40 dB
    * - PSR with the bulk path off
      - same
-     - -45.8 dB
+     - -45.9 dB
      - -40.3 dB (ff_hot)
      -
    * - PSR improvement
      - same
-     - 19.0 dB
+     - 19.1 dB
      - 16.8 dB (ss_cold); 18.6 dB over 30 mismatch samples at tt
      - 10 dB
    * - PSR at 1 MHz
      - code chosen at 200 kHz
      - -56.9 dB
-     - -56.0 dB (ss_cold)
+     - -55.9 dB (ss_cold)
      - -30 dB (stretch)
+   * - PSR at light load
+     - 1.8 V, 20 uA, ff_hot
+     -
+     - -81.3 dB at code 3, -86.5 dB at code 1, -78.2 dB with the bulk path off
+     -
    * - Output voltage
      - 1.75 V, 10 mA, 30 mismatch samples
      - 1.489 to 1.510 V
-     - 1.489 to 1.510 V (ss_cold), 1.491 to 1.511 V (ff_hot)
+     - 1.489 to 1.510 V (ss_cold), 1.490 to 1.511 V (ff_hot)
      - 1.455 to 1.545 V
+   * - Output voltage, no load
+     - no load and 10 uA, settled from 1.5 V
+     - 1.507 V
+     - 1.505 V (ss_cold) to 1.515 V (ff_hot)
+     - 1.455 to 1.545 V (our own)
    * - Line regulation
      - 1.75 to 1.95 V, 10 mA
-     - 0.93 mV
+     - 0.92 mV
      - 1.89 mV (ff_hot)
      -
    * - Line transient
      - 1.95 to 1.75 V and back in 1 us, every code, 10 and 0.1 mA
-     - 0.95 mV excursion
-     - 1.91 mV excursion, 35 us to settle within 1 mV (ff_hot)
+     - 0.94 mV excursion
+     - 1.77 mV excursion, 1.0 us to settle within 1 mV (ff_hot)
      -
    * - Forward bias in the line transient
      - same
      - 0.138 V
      - 0.138 V (tt)
      - 0.25 V
+   * - Load step
+     - 0.1 to 10 mA and back in 1 us
+     - 5.8 mV dip, 3.1 us to 1 mV
+     - 8.9 mV dip, 8.0 us to 1 mV (ff_hot)
+     - 15 mV, 30 us (our own)
+   * - Test sink step
+     - code 0 to 7 and back, 1 mA external
+     - 3.9 mV dip, 0.65 us to 1 mV
+     - 6.0 mV dip, 1.6 us to 1 mV (ff_hot)
+     - 10 mV, 5 us (our own)
    * - Phase margin
      - 0.1 and 10 mA, 10 and 100 mOhm, every code and bulk off
-     - 63.0 deg
-     - 60.0 deg (ss_cold, 10 mA, 10 mOhm)
+     - 62.7 deg
+     - 59.8 deg (ss_cold, 10 mA, 10 mOhm)
      - 45 deg
    * - Loop crossing
      - 10 mA, 10 mOhm
-     - 540 kHz
-     - 352 kHz (ff_hot) to 639 kHz (ss_cold)
+     - 544 kHz
+     - 351 kHz (ff_hot) to 644 kHz (ss_cold)
      -
    * - Start-up to 2%
      - 10 us ramp, 150 Ohm and 15 kOhm
-     - 16.5 us
-     - 22.1 us (ff_hot)
+     - 66.6 us
+     - 74.0 us (ff_hot)
      - 250 us
+   * - Peak supply current during start-up
+     - same
+     - 44.5 mA
+     - 49.5 mA (ss_cold)
+     - 80 mA (our own)
+   * - Current limit
+     - output pulled down to 1.2 V
+     - 27.3 mA
+     - 24.9 mA (ff_hot) to 29.0 mA (ss_cold)
+     - at least 20 mA (our own)
+   * - Short-circuit current
+     - output through 0.5 Ohm
+     - 45.9 mA
+     - 41.2 mA (ff_hot) to 48.7 mA (ss_cold)
+     - 20 to 80 mA (our own)
    * - Quiescent current
      - no load, sink off, with the 5 uA bias
-     - 65.2 uA
-     -
+     - 74.4 uA
+     - 117.1 uA (ff_hot)
      - 140 uA
    * - Driver current
      - 10 mA out
@@ -250,8 +306,8 @@ Electrical characteristics
      - 7.4 to 10.1 mA
    * - pgood trip, rising and falling
      - at pg_tap, vref 0.6 V
-     - 0.606 and 0.594 V
-     - hysteresis 10.2 to 13.7 mV
+     - 0.607 and 0.592 V
+     - hysteresis 12.4 to 16.7 mV; 11.8 to 17.4 mV over 30 mismatch samples at each corner
      - 9.7 to 19.4 mV
 
 Every row of the sign-off
@@ -263,7 +319,7 @@ supplies and mismatch samples. A row with both bounds, or with mismatch samples,
 range. Source says what the bench simulates: the extracted core (the drawn pass array and bulk
 amplifier with the other blocks' schematics), the schematic of one block, one kit device, the
 model beside the extracted core, or the decoder. The rows come from ``signoff run
-signoff/ferrule.toml`` on commit 3602455, in the bench named in the last column. Stretch rows
+signoff/ferrule.toml`` on commit 105eaec, in the bench named in the last column. Stretch rows
 gate nothing.
 
 .. include:: datasheet_rows.rst
@@ -276,9 +332,10 @@ block alone. That run also passes Magic's DRC and netgen's LVS on both blocks.
 Crossings and mismatch
 ----------------------
 
-``make crossings`` runs the block benches and the psr bench at 47 crossings of the ranges, on
-the extracted core, outside CI (crossings record, run on commit 808774d, whose circuits and
-layout the later commits keep). Over the grid:
+``make crossings`` runs the block benches, the psr bench and the envelope's benches (no load,
+short, limit loop and start-up) at 47 crossings of the ranges, on the extracted core, outside CI
+(crossings record, run on commit d005583, whose circuits are those of the run above). Over the
+grid:
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +345,7 @@ layout the later commits keep). Over the grid:
      - Where
      - Limit
    * - PSR at 200 kHz, best code, 10 mA, the crossing's own supply
-     - -58.4 dB
+     - -58.3 dB
      - ff, 1.75 V, 125 C
      - -40 dB
    * - PSR improvement from the bulk path
@@ -311,8 +368,32 @@ layout the later commits keep). Over the grid:
      - 0.071 V
      - fs, 1.75 V, 125 C
      - 0.05 V
+   * - Output with no load and with 10 uA
+     - 1.5051 to 1.5208 V
+     - ss, 1.75 V, -40 C and fs, 1.95 V, 125 C
+     - 1.455 to 1.545 V
+   * - Short-circuit current
+     - 36.0 to 61.2 mA
+     - ss, 1.95 V, 125 C and sf, 1.75 V, -40 C
+     - 20 to 80 mA
+   * - Current limit at 1.2 V out
+     - 24.9 mA
+     - fs, 1.95 V, 125 C
+     - at least 20 mA
+   * - Peak supply current during start-up
+     - 60.3 mA
+     - sf, 1.75 V, -40 C, 150 Ohm
+     - 80 mA
+   * - Start-up settling to 2%
+     - 75.5 us
+     - fs, 1.75 V, 125 C, 150 Ohm
+     - 250 us
+   * - Phase margin of the limit's loop into the short
+     - 80.9 deg
+     - ff, 1.95 V, -40 C
+     - 45 deg
    * - Error amplifier input pair VSD above Vdsat
-     - 0.048 V (missed)
+     - 0.045 V (missed)
      - fs, 1.75 V, 125 C
      - 0.1 V
    * - Pass finger gds / gmbs
@@ -321,16 +402,18 @@ layout the later commits keep). Over the grid:
      - 0.43 to 1.10
 
 The two misses are our own rows and stay in the pending list with their attempts. At fs, 1.75 V
-and 125 C the error amplifier still has a gain of 13 and an error at fb of -0.07 mV, and every
+and 125 C the error amplifier still has a gain of 12 and an error at fb of -0.30 mV, and every
 fix tried for its pair costs phase margin at ss_cold. The pass finger's own gds / gmbs reads
-below the closed loop's optimum, which the psr bench puts between 0.435 and 1.146 over the grid,
+below the closed loop's optimum, which the psr bench puts between 0.436 and 1.146 over the grid,
 and the best code gains at least 16.8 dB at every crossing.
 
 Mismatch rows use 30 samples with fixed seeds. The output at 1.75 V and 10 mA stays within
-1.4888 to 1.5112 V over tt, ss_cold and ff_hot, the bulk path gains at least 18.6 dB at tt, the
-power-good comparator falls at 0.5886 to 0.5994 V and rises at 0.6007 to 0.6113 V with 11.4 to
-12.7 mV of hysteresis, and the sink at code 7 gives 7.88 to 9.47 mA. The table of rows above
-has each of them.
+1.4888 to 1.5110 V over tt, ss_cold and ff_hot, the bulk path gains at least 18.6 dB at tt, the
+power-good comparator falls at 0.5868 V or above and rises at 0.6143 V or below with 11.8 to
+17.4 mV of hysteresis over the three corners, and the sink at code 7 gives 7.88 to 9.47 mA. The
+table of rows above has each of them. Outside CI, 30 samples of the short bench at ff, 1.75 V,
+-40 C and at fs, 1.75 V, 125 C (``signoff sim`` of benches/crossings.toml on commit 105eaec)
+gave 34.8 to 65.2 mA into the short and 22.5 to 32.7 mA at 1.2 V out.
 
 Behavioural model
 -----------------
@@ -340,8 +423,10 @@ OpenVAF. It holds the error amplifier's gain, pole and supply feedthrough, the d
 pole, the pass array's gm, gds and gmbs with a capacitance beside each, one gain and pole for
 each bulk code, and the divider. The ``model`` bench fits it at each corner from the ea, driver
 and bulk decks, then runs the psr deck on the model and on the transistors. Its largest PSR
-difference at 200 kHz over the four codes and the bulk path off is 0.90, 1.13 and 1.73 dB at tt, ss_cold
-and ff_hot, against 3 dB.
+difference at 200 kHz over the four codes and the bulk path off is 0.92, 1.14 and 1.50 dB at tt, ss_cold
+and ff_hot, against 3 dB. The bench also prints the ratio of each fitted code's gain to the code
+below it, 1.235 to 1.330 over the three corners, and a planted slip of one rs1 tap in the layout
+script shows there (two codes fall within 5% of each other).
 
 .. image:: model_tt.png
 
@@ -402,7 +487,7 @@ Drawn core
 
 The pass array (left) and the bulk amplifier (right) are drawn by ``layout/core.py`` and judged
 on their own by ``signoff run signoff/core.toml``, which runs Magic's DRC, netgen's LVS and a
-capacitance-only extraction, then one row on each block alone. In the run of commit 3602455
+capacitance-only extraction, then one row on each block alone. In the run of commit 105eaec
 both blocks are DRC and LVS clean, the drawn well loads the bulk amplifier with 4.82 to 4.85 pF,
 and the amplifier's phase into a stand-in for that well is -2.26 degrees at worst (ss_cold). The
 pass array takes 3157 um2 and the bulk amplifier 22105 um2, most of it the 50 by 50 um coupling
@@ -412,7 +497,7 @@ Typical curves
 --------------
 
 The curves come from ``make plots`` (doc/plots.py), which runs the benches of the sign-off
-configuration with the extracted core, on the circuits, benches and model of commit 3602455,
+configuration with the extracted core, on the circuits, benches and model of commit 105eaec,
 the commit of the run above. The picture of the core and the model's plot come from the same
 command.
 
@@ -425,6 +510,17 @@ set the rejection whatever the code.
 .. image:: loop.png
 
 .. image:: startup.png
+
+During start-up the current limit holds the charge of the output capacitor to about 25 mA, so
+the output rises at 17 to 27 mV/us with 150 Ohm and 15 kOhm, and the supply current peaks at 45 mA at
+tt while the ramp wakes the error amplifier.
+
+.. image:: load_response.png
+
+The load response is overdamped at every corner. A step of the load moves the output by its
+load regulation (about 0.6 mV/mA at tt, 0.9 mV/mA at ff_hot) without dipping past its new
+level, and the step back to 0.1 mA settles more slowly because the pass device's
+transconductance is low there.
 
 .. image:: line.png
 

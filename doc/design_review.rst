@@ -206,8 +206,8 @@ specification and the plan with its two netlists and worked cases through it on 
 decks with stand-ins. Its findings are D1 to D5. Unless a row names another run, the figures
 in the last column come from ``make test`` on commit 105eaec in the working tree
 (2026-12-25), where ``signoff run`` gave SIGNOFF PASS on both configurations with 66 of 66
-spec items and 5 of 5 planted faults, and from ``make crossings`` on the same circuits (the
-crossings record).
+spec items and 5 of 5 planted faults, and from ``make crossings`` on commit d005583, which
+holds the same circuits (the crossings record).
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,9 @@ crossings record).
        5 uA copy of nbias, and a clamp that lifts the pass gate. A driver-current ceiling was
        ruled out first, because the ratio of pass to driver current grows from about 110 to
        360 to 640 into a short (note "Minimum load and current limit")
-     - short_circuit_current: 45.9, 48.7 and 41.2 mA. limit_near_regulation (output pulled to
-       1.2 V): 27.3, 29.0 and 24.9 mA. limit_idle_full_load: clamp VSG 0.082, 0.073 and
+     - short_circuit_current: 45.9, 48.7 and 41.2 mA, and 36.0 to 61.2 mA over the crossings.
+       limit_near_regulation (output pulled to 1.2 V): 27.3, 29.0 and 24.9 mA, and 24.9 to
+       29.2 mA over the crossings. limit_idle_full_load: clamp VSG 0.082, 0.073 and
        0.097 V at 10 mA; limit_idle_system: 0.108 V at worst through every sink step
    * - C3. Start-up inrush on the shared input
      - 10 us ramp into 150 Ohm and 1 uF: 203 mA at tt, 221 mA at ss_cold, 145 mA at ff_hot
@@ -282,8 +283,8 @@ crossings record).
        its low rail, mirrored into the array, exceeds what the output draws. The first cut
        drifted up by 2.7 mV/ms at sf, 1.95 V, 125 C (noload bench, crossing sf_1v95_125)
      - A 1 uA pull-up on the gate node from the limit's reference diode takes that floor
-     - noload at sf_1v95_125: 1.5107 V with no load, no drift. Crossings: see the crossings
-       record
+     - noload at sf_1v95_125: 1.5107 V with no load, no drift. Crossings: 1.5051 to 1.5208 V
+       with no load and with 10 uA at all 47 crossings, no drift at any
    * - D2. The limit loop's phase margin while limiting
      - Loop broken at the sense finger's gate into a short: 43 degrees at sf, -40 C, 1.95 V
        on the real circuit (27 to 37 degrees with the review's stand-ins), crossing at 50 to
@@ -291,7 +292,8 @@ crossings record).
      - 0.29 pF of Miller capacitance from the comparison node to the gate. The sense finger's
        gate got a pin of its own so that the limit_loop bench breaks the loop there by double
        injection
-     - limit_phase_margin: 83.0, 84.7 and 82.3 degrees, crossing near 11 MHz
+     - limit_phase_margin: 83.0, 84.7 and 82.3 degrees, crossing near 11 MHz, and 80.9
+       degrees at worst over the crossings (ff, 1.95 V, -40 C)
    * - D3. Mismatch of the limit's mirror
      - The comparator device alone (2 / 0.5 um lvt) moved the limit by 8.8% for one sigma of
        its threshold, so the limit near regulation could fall to 16.8 mA at three sigma at
@@ -305,7 +307,8 @@ crossings record).
        0.07 V and the pass current peaked at 58 mA
      - None: the real driver's current falls with vin, and the peak stays under the 80 mA
        row
-     - startup_peak_current 49.5 mA at ss_cold; crossings: see the crossings record
+     - startup_peak_current 49.5 mA at ss_cold. Crossings: 60.3 mA at worst (sf, 1.75 V,
+       -40 C, 150 Ohm), settling within 75.5 us everywhere
    * - D5. The limit's standing current is not in the budget
      - 7.5 uA at every corner, and 0.1 mA in the sense path at 10 mA
      - Counted in the quiescent budget of the note "Minimum load and current limit"

@@ -33,6 +33,10 @@ no load (noload bench, crossing sf_1v95_125). A pull-up of about 1 uA on the gat
 from the limit's reference diode, now takes that floor, so the driver has to sink 1 uA
 before the array turns on. The same crossing then holds 1.5107 V with no drift.
 
+The no-load bench starts the output at 1.5 V with .ic and runs 3 ms. Its first version set the
+initial condition on both plates of the output capacitor, so the capacitor started empty and
+the run was a start-up in disguise. Only the output plate is set now.
+
 Current limit
 -------------
 
@@ -59,7 +63,9 @@ sense reads low and the short current is 1.4 to 2 times the limit near regulatio
 
 The sense finger's gate has a pin of its own, tied to the gate at the top, so that the
 limit_loop bench can break the loop there by Middlebrook's double injection while the
-output is shorted. Breaking it near 1.1 V out on a resistive load is not useful, because the
+output is shorted. A first break at the block's single gate pin read -68 dB at low
+frequency, because the sense input and the clamp output sat on the same side of the break
+and the pin looked like a diode to the injection. Breaking it near 1.1 V out on a resistive load is not useful, because the
 array's and the sense finger's VSD then move with vout and form a second loop that does not
 pass the break. The short bench's dc sweep shows the limit's current falling as vout rises
 (about 46 mA at 0 V against 27 mA at 1.2 V at tt), so a resistive load meets it at a stable
@@ -92,8 +98,14 @@ from the limit_loop bench once it existed:
        falls to about 4.4%, and the limit near regulation rises by a tenth to keep 20 mA
        at the low end after three sigma
 
+The figure for the limit near regulation is the current that pulls the output down to
+1.2 V, from a dc sweep of the load in the short bench. A first figure, the load at which the
+output fell by 3%, read 20.0 mA at fs, 1.75 V and 125 C, where the array leaves saturation at
+about 20 mA before the limit acts. At 1.2 V the array has 0.55 V of VSD at the lowest supply.
+
 The limit acts on the gate node, which the main loop also drives. At 10 mA the sense share
-is 2 uA against 5 uA, so the clamp stays off (its VSG is under 0.1 V, ea bench), and the
+is 2 uA against 5 uA, so the clamp stays off (its VSG is under 0.1 V, ea bench, which
+reads it because the psr deck also runs on the model, which has no clamp), and the
 sense finger adds a hundredth to the gate and well capacitance. The sense current, a
 hundredth of the output, flows from vin to ground, 0.1 mA at full load.
 
