@@ -125,9 +125,10 @@ with the amplifier at its low rail, which otherwise turns the array on at sf and
 ferrule_limit senses the pass current with one more finger, whose drain an lvt level shift
 holds near vout so that it sees the array's VSD. It mirrors that hundredth of the output
 current 55 : 1 against a 5 uA copy of the bias. Near 27 mA the comparison node falls and a
-PMOS clamp lifts the pass gate toward vin. During start-up the output capacitor therefore
-charges at about 25 mA, so the input sees at most 50 mA at any corner and the output settles
-in 60 to 75 us. Into a short the sense drain can no longer follow vout, the sense reads low,
+PMOS clamp lifts the pass gate toward vin. During start-up the supply current peaks at the
+end of the supply ramp, while vout is still low and the sense reads low, and then holds near
+30 mA until the output is up. The input sees at most 50 mA at the three corners (60 mA over the
+crossings), and the output settles in 51 to 74 us. Into a short the sense drain can no longer follow vout, the sense reads low,
 and the output sources 41 to 49 mA. The limit stays off at full load (its clamp's VSG is under
 0.11 V at 10 mA and through every sink step) and its loop keeps over 80 degrees of phase margin
 while it limits.
@@ -511,9 +512,9 @@ set the rejection whatever the code.
 
 .. image:: startup.png
 
-During start-up the current limit holds the charge of the output capacitor to about 25 mA, so
-the output rises at 17 to 27 mV/us with 150 Ohm and 15 kOhm, and the supply current peaks at 45 mA at
-tt while the ramp wakes the error amplifier.
+During start-up the supply current peaks at 45 mA at tt at the end of the 10 us ramp, while the
+output is still low, then holds near 30 mA, so the output rises at about 20 to 28 mV/us with
+150 Ohm and 15 kOhm until the error amplifier takes over.
 
 .. image:: load_response.png
 

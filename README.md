@@ -74,7 +74,7 @@ rows of our own at the three corners in the same run:
 
 A leakage-tracking minimum load keeps the output within 3% with no load where the pass array
 leaks most (ff and 125 C), and a sensed current limit holds start-up and a short to the input
-current above, so the 1 uF output charges at about 25 mA from the input that it shares with
+current above, so the 1 uF output charges with about 30 mA from the input that it shares with
 digital logic.
 
 The block benches add rows of our own for the budgets that these figures rest on (error
