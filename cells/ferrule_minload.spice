@@ -13,8 +13,8 @@ xleak leak_drain vin vin bulk sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4 ad=4.35 a
 xcascode mirror_in vout leak_drain bulk sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=0.58 ps=10.58
 
 * 1 : 150 into vout
-* 1.5 times the array's 100 fingers, since the driver's floor current keeps
-* the pass gate 20 to 30 mV below vin when the amplifier sits at its low rail
+* 1.5 times the array's 100 fingers, because the cascode leaves the finger up to
+* 80 mV less VSD than the array and the mirror runs in weak inversion
 xdiode mirror_in mirror_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink vout mirror_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=150 m=150
 
