@@ -12,9 +12,9 @@ CORNER ?= tt
 CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN))
 
-.PHONY: all netlists venv test psr corners testmode crossings model plots gds layout clean
+.PHONY: all netlists venv test psr corners testmode crossings model plots gds extract layout clean
 
-all: netlists testmode-cosim venv gds
+all: netlists testmode-cosim venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml system --corner tt
 
 include rtl/testmode.mk
@@ -34,17 +34,17 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: netlists testmode-cosim venv gds
+test: netlists testmode-cosim venv extract
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # make psr CORNER=ss TEMP=125 VIN=1.8
-psr: netlists venv gds
+psr: netlists venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml psr --corner $(CORNER_NAME) $(AT)
 
-corners: netlists testmode-cosim venv gds
+corners: netlists testmode-cosim venv extract
 	$(SIGNOFF) run signoff/ferrule.toml --only spec
 
 testmode: testmode-cosim decoder-bench
@@ -57,7 +57,7 @@ CROSSINGS_OUT ?= $(BUILD)/signoff/crossings
 CROSSING_BENCHES = psr pass bulk ea driver sink pgood noload short limit_loop startup
 CROSSINGS_TREE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches layout || echo ", with uncommitted changes to its cells, benches or layout")
 
-crossings: netlists venv gds
+crossings: netlists venv extract
 	mkdir -p $(dir $(CROSSINGS_OUT))
 	-$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(JOBS) --out $(CROSSINGS_OUT) > $(CROSSINGS_OUT).log 2>&1
 	python3 doc/crossings.py $(CROSSINGS_OUT) "$(CROSSING_BENCHES)" doc/crossings.md "$(CROSSINGS_TREE)"
@@ -67,18 +67,26 @@ crossings: netlists venv gds
 # The run folder is named after the corner and the row's supply, hence the wildcard.
 MODEL_OUT = $(BUILD)/model/$(CORNER_NAME)
 
-model: netlists venv gds
+model: netlists venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml model --corner $(CORNER_NAME) --out $(MODEL_OUT)
 	python3 -m ferrule.model plot $(MODEL_OUT)/spec/model/$(CORNER_NAME)_* doc/model_$(CORNER_NAME)
 
-# drawn core: GDS into build/layout, which every bench of the sign-off simulates
-# extracted. KLayout runs the script, so the venv needs no klayout module.
+# drawn blocks: GDS into build/layout, which every bench of the sign-off simulates
+# extracted. KLayout runs the scripts, so the venv needs no klayout module.
 gds:
-	klayout -zz -r layout/core.py
+	klayout -zz -r layout/blocks.py
 
-# the core's own sign-off, and a picture for the docs
-layout: netlists venv gds
-	klayout -zz -r layout/core.py -rd png=doc/core.png
+# Magic's extraction of each block (capacitance only), its parallel fingers merged
+# into one instance each for the benches of both configurations
+BLOCKS = ferrule_ea ferrule_driver ferrule_pass ferrule_bulk_amp ferrule_divider ferrule_sink ferrule_minload ferrule_limit ferrule_pgood
+
+extract: gds venv
+	$(SIGNOFF) extract signoff/core.toml
+	python3 -m ferrule.merge $(BUILD)/extracted $(BUILD)/merged $(BLOCKS)
+
+# the blocks' own sign-off, and a picture of them for the docs
+layout: netlists venv
+	klayout -zz -r layout/blocks.py -rd png=doc/blocks.png
 	$(SIGNOFF) run signoff/core.toml
 
 plots: venv

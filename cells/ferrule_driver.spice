@@ -12,8 +12,4 @@ xreplica replica_drain gate vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4 ad=
 * Without it the replica sat at the full VSG and DIBL cut the mirror ratio to 27
 * at ff and -40 C. It shares the replica's well.
 xcascode gate gate replica_drain vin sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=4 ad=8.7 as=13.05 pd=1.16 ps=31.74
-
-* estimated wire loads
-cwire_ctrl ctrl vss 20f
-cwire_replica replica_drain vss 5f
 .ends ferrule_driver

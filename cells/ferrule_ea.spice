@@ -23,16 +23,14 @@ xtail4 tail pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 p
 * ripple into output and the bulk path stopped cancelling (0.5 dB at tt).
 xinp mirror inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
 xinn out inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
-* the pair's well to the substrate, about 18 x 16 um
-xwell_pair vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=288 perim=68
+* The pair's well to the substrate has no device here, because Magic extracts
+* it from the drawn well as a plain capacitance on tail.
 
 * nmos mirror load
 * L 4 for gain and matching. W 8 puts the mirror near the driver's gate level, so the
 * systematic offset stays under 1 mV, and low enough for the pair at ff and 125 C.
-xload1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload2 out mirror vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* estimated wire loads
-cwire_out out vss 20f
-cwire_tail tail vss 10f
+* Each is drawn as two fingers of 4 um, W 8 in all as before, so that the pair of
+* them is common-centroid.
+xload1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58
+xload2 out mirror vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=0.58 ps=8.58
 .ends ferrule_ea

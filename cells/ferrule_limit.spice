@@ -50,8 +50,4 @@ xhold_off detect vin sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * 43 degrees of margin at sf, -40 C and 1.95 V. With it the loop crosses near
 * 12 MHz, and a fast fall of the gate turns the clamp on at once.
 xmiller detect gate sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-
-* estimated wire loads
-cwire_sense sense vss 20f
-cwire_detect detect vss 10f
 .ends ferrule_limit

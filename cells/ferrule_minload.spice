@@ -17,8 +17,4 @@ xcascode mirror_in vout leak_drain bulk sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=2
 * 80 mV less VSD than the array and the mirror runs in weak inversion
 xdiode mirror_in mirror_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink vout mirror_in vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=150 m=150
-
-* estimated wire loads
-cwire_leak leak_drain vss 10f
-cwire_mirror mirror_in vss 20f
 .ends ferrule_minload

@@ -20,8 +20,8 @@ Xtail tail pbias vin vin sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd
 * 16 um at L 2 for matching, W 4 at L 1 spread the trip by 30 mV over 30 samples
 Xinp diode inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=2.32 as=3.48 pd=0.58 ps=8.87
 Xinn first inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=16 nf=2 ad=2.32 as=3.48 pd=0.58 ps=8.87
-* the pair's well to the substrate, about 20 x 12 um
-Xwell_pair vss tail sky130_fd_pr__model__parasitic__diode_pd2nw area=240 perim=64
+* The pair's well to the substrate has no device here, because Magic extracts
+* it from the drawn well as a plain capacitance on tail.
 
 * mirror load, eight units a side
 Xdiode1 diode diode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -95,11 +95,4 @@ Xunit2b vout gate vss bit2 ferrule_sink_unit
 Xunit2c vout gate vss bit2 ferrule_sink_unit
 Xunit2d vout gate vss bit2 ferrule_sink_unit
 
-* wire loads
-Cwire_gate gate vss 60f
-Cwire_bit0 bit0 vss 10f
-Cwire_bit1 bit1 vss 20f
-Cwire_bit2 bit2 vss 40f
-Cwire_vout vout vss 100f
-
 .ends ferrule_sink

@@ -50,13 +50,7 @@ def divider():
     assert len(taps) == TOP_UNITS + MID_UNITS + BOTTOM_UNITS + 1
     for i in range(len(taps) - 1):
         lines.append(f"xr{i} {taps[i]} {taps[i + 1]} vss {UNIT}")
-    lines += [
-        "",
-        "* estimated wire loads",
-        "cwire_fb fb vss 20f",
-        "cwire_pg_tap pg_tap vss 20f",
-        ".ends ferrule_divider",
-    ]
+    lines.append(".ends ferrule_divider")
     return "\n".join(lines) + "\n"
 
 

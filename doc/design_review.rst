@@ -173,9 +173,10 @@ Corners, mismatch and the drawn core
        0.6113 V, hysteresis 11.4 to 12.7 mV; sink at code 7 7.88 to 9.47 mA
    * - B1. The core drawn
      - No block was drawn; the PSR rows rest on the well's capacitance and strap resistance
-     - layout/core.py draws the pass array (one well ringed by its tap, dummies at both ends,
-       straps for 10 mA) and the bulk amplifier (interleaved unit resistors with dummies,
-       common-centroid 1 : 24 mirror, 50 by 50 um MIM) with klayout.db
+     - layout/ferrule_pass.py draws the pass array (one well ringed by its tap, dummies at both
+       ends, straps for 10 mA) and layout/ferrule_bulk_amp.py the bulk amplifier (interleaved
+       unit resistors with dummies, common-centroid 1 : 24 mirror, 50 by 50 um MIM) with
+       klayout.db, on the primitives of layout/draw.py
      - signoff/core.toml (kind analog): Magic DRC and netgen LVS clean on both blocks
    * - B2. Blocks judged alone
      - The well's load on the bulk amplifier was an estimate (cwire)
@@ -189,7 +190,7 @@ Corners, mismatch and the drawn core
        Every row of the specification that is built is met
    * - B4. A layout fault must be caught
      - None planted
-     - tests/faults/rbig_dropped_zero.patch, a deliberate test bug in layout/core.py that
+     - tests/faults/rbig_dropped_zero.patch, a deliberate test bug in layout/ferrule_bulk_amp.py that
        draws the bulk amplifier's input bias resistor a tenth as long, so the input high-pass
        corner rises and the well leads vin at 200 kHz
      - ``make test``: the fault is drawn, extracted and caught by the bulk_phase row
