@@ -63,6 +63,24 @@ def psr():
     finish(fig, "psr.png")
 
 
+def noise():
+    runs = run("noise", ",".join(CORNERS))
+    fig, axis = plt.subplots(figsize=(6, 3.8))
+    for corner in CORNERS:
+        folder = runs / corner
+        for case, style in (("k2", "-"), ("off", ":")):
+            data = read_wrdata(folder / f"noise_{case}.dat")
+            axis.loglog(data["frequency"], vector(data, "onoise_spectrum") * 1e9, style,
+                        label=f"{corner}, {label(case)}")
+    axis.axvspan(10, 100e3, color="gray", alpha=0.08)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Output noise, 10 mA, 1 uF with 10 mOhm")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    finish(fig, "noise.png")
+
+
 def loop():
     runs = run("loop")
     fig, (gain, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
@@ -169,8 +187,8 @@ def model():
                    cwd=ROOT, check=True)
 
 
-def core():
-    subprocess.run(["klayout", "-zz", "-r", "layout/core.py", "-rd", "png=doc/core.png"],
+def blocks():
+    subprocess.run(["klayout", "-zz", "-r", "layout/blocks.py", "-rd", "png=doc/blocks.png"],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
 
 
@@ -179,10 +197,11 @@ def main():
     loop()
     startup()
     load_response()
+    noise()
     line()
     system()
     model()
-    core()
+    blocks()
     return 0
 
 

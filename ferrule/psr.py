@@ -69,11 +69,20 @@ def read_sweeps(folder):
     return sweeps
 
 
-def summary(sweeps):
+def worse_esr_at_200k(sweeps):
+    """Each case's PSR at 200 kHz, in dB, at the worse of the two ESR ends."""
     at_200k = {key: psr_db(freq, vout, 200e3) for key, (freq, vout) in sweeps.items()}
-    worse_esr = {case: max(at_200k[case, esr] for esr in ESR_ENDS) for case in CASES}
+    return at_200k, {case: max(at_200k[case, esr] for esr in ESR_ENDS) for case in CASES}
 
-    best = min(range(len(CODES)), key=lambda index: worse_esr[CODES[index]])
+
+def best_code(worse_esr):
+    """Index of the code with the lowest PSR at 200 kHz."""
+    return min(range(len(CODES)), key=lambda index: worse_esr[CODES[index]])
+
+
+def summary(sweeps):
+    at_200k, worse_esr = worse_esr_at_200k(sweeps)
+    best = best_code(worse_esr)
     code = CODES[best]
     improvement = min(at_200k["off", esr] - at_200k[code, esr] for esr in ESR_ENDS)
     at_1m = max(psr_db(*sweeps[code, esr], 1e6) for esr in ESR_ENDS)
