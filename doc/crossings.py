@@ -13,9 +13,8 @@ INTRO = """\
 # Crossings
 
 `make crossings` runs each block's shortest bench once at every crossing of the
-specification's ranges, outside CI, with the pass array and the bulk amplifier simulated from
-their drawn layout, extracted with capacitance only, and the other blocks from their
-schematic netlists. It runs the configuration benches/crossings.toml with the benches
+specification's ranges, outside CI, with every block simulated from its drawn layout,
+extracted with capacitance only. It runs the configuration benches/crossings.toml with the benches
 {benches}. The 47 crossings are five processes by three supplies (1.75, 1.8 and 1.95 V) by
 three temperatures (-40, 27 and 125 C), with resistors and capacitors high at ss and low at
 ff, and two more with the passives set against the transistors. Our own block and envelope

@@ -8,12 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DRAWN = ("ferrule_pass", "ferrule_bulk_amp")
+# every block with a layout script is drawn, and the benches simulate its extraction
+DRAWN = frozenset(path.stem for path in (ROOT / "layout").glob("ferrule_*.py"))
 INSTANCE = re.compile(r"^\s*x\S*\s.*\s(ferrule\w*)\s*(?:\S+=\S+\s*)*$", re.IGNORECASE)
 
 # command benches, which name no cell in a deck
 COMMAND_SOURCES = {
-    "model": "model and extracted core",
+    "model": "model and extracted blocks",
     "decoder": "RTL in Icarus",
     "flow": "routed decoder",
 }
@@ -99,7 +100,7 @@ def holds(spec, found):
 
 
 def source(bench):
-    """What a bench simulates: the drawn core, schematics, or a command's own subject."""
+    """What a bench simulates: the extracted blocks, schematics, or a command's own subject."""
     if "command" in bench:
         return COMMAND_SOURCES.get(bench["name"], "command")
     cells = set()
@@ -107,8 +108,8 @@ def source(bench):
         match = INSTANCE.match(line)
         if match:
             cells.add(match.group(1))
-    if "ferrule" in cells or cells & set(DRAWN):
-        return "extracted core"
+    if cells and cells <= DRAWN | {"ferrule"}:
+        return "extracted blocks"
     if cells:
         return "schematic"
     return "kit device"

@@ -72,24 +72,31 @@ def read_noise(folder, case):
     return check_sweep(data["frequency"], density, path)
 
 
-def ngspice_bands(log_text):
-    """ngspice's own integral over the band of each case, from the deck's echo lines in run.log."""
-    bands = {}
+def ngspice_integrals(log_text, name):
+    """ngspice's own integral of each case, from the deck's echo lines in run.log."""
+    values = {}
     for line in log_text.splitlines():
-        match = re.fullmatch(r"\s*ngspice_band_(\w+)_v\s*=\s*(\S+)\s*", line)
+        match = re.fullmatch(r"\s*ngspice_" + name.replace("CASE", r"(\w+?)") + r"\s*=\s*(\S+)\s*", line)
         if match:
-            bands[match.group(1)] = float(match.group(2))
-    missing = [case for case in CASES if case not in bands]
+            value = float(match.group(2))
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"run.log: ngspice's integral for {match.group(1)} is {match.group(2)}")
+            values[match.group(1)] = value
+    missing = [case for case in CASES if case not in values]
     if missing:
-        raise ValueError(f"run.log has no ngspice integral over the band for {', '.join(missing)}")
-    return bands
+        raise ValueError(f"run.log has no ngspice integral {name} for {', '.join(missing)}")
+    return values
 
 
-def check_bands(noise_sweeps, bands):
-    for case, sweep in noise_sweeps.items():
-        own = integrated(*sweep, *BAND)
-        if not abs(own - bands[case]) <= AGREEMENT * bands[case]:
-            raise ValueError(f"{case}: {own * 1e6:.4g} uVrms over the band here, {bands[case] * 1e6:.4g} by ngspice")
+def check_integrals(noise_sweeps, log_text):
+    """Our integral against ngspice's, over the band and to 1 MHz."""
+    for name, band in (("band_CASE_v", BAND), ("total_CASE_10_1meg_v", WIDE)):
+        theirs = ngspice_integrals(log_text, name)
+        for case, sweep in noise_sweeps.items():
+            own = integrated(*sweep, *band)
+            if not abs(own - theirs[case]) <= AGREEMENT * theirs[case]:
+                raise ValueError(f"{case}: {own * 1e6:.4g} uVrms from {band[0]:g} to {band[1]:g} Hz here, "
+                                 f"{theirs[case] * 1e6:.4g} by ngspice")
 
 
 def case_figures(sweep, prefix):
@@ -117,7 +124,7 @@ def measure(folder):
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise FileNotFoundError(f"{log}: no such file")
-    check_bands(noise_sweeps, ngspice_bands(log.read_text()))
+    check_integrals(noise_sweeps, log.read_text())
     return summary(read_sweeps(folder), noise_sweeps)
 
 

@@ -56,8 +56,11 @@ def test_window_row_and_sources(tmp_path):
     assert cells[1] == "7.4 to 10.1"
     assert cells[3] == "8.440"
     assert cells[4] == "10.50 (missed)"
-    assert cells[5] == "schematic"
-    assert entry(text, "PSR at 200 kHz")[5] == "extracted core"
+    assert cells[5] == "extracted blocks"
+    assert entry(text, "PSR at 200 kHz")[5] == "extracted blocks"
+    undrawn = entry(text, "Undrawn block")
+    assert undrawn[5] == "schematic"
+    assert undrawn[3] == "6.000 (missed)"
     assert entry(text, "Pass k")[5] == "kit device"
     decoder = entry(text, "Decoder failures")
     assert decoder[5] == "RTL in Icarus"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ferrule.noise import BAND, density_at, integrated, measure
+from ferrule.noise import BAND, WIDE, density_at, integrated, measure
 from ferrule.psr import CASES, CODES, ESR_ENDS
 from ferrule.wrdata import write_wrdata
 
@@ -57,7 +57,7 @@ def test_band_outside_sweep_fails():
         integrated(np.logspace(2, 6, 41), np.full(41, 1e-9), *BAND)
 
 
-def write_folder(folder, psr_levels, noise_levels, band_scale=1.0):
+def write_folder(folder, psr_levels, noise_levels, band_scale=1.0, total_scale=1.0):
     freq = np.logspace(5, np.log10(4e5), 13)
     log = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for case in CASES:
@@ -68,6 +68,8 @@ def write_folder(folder, psr_levels, noise_levels, band_scale=1.0):
                      {"onoise_spectrum": np.full_like(FREQ, noise_levels[case])})
         band = noise_levels[case] * np.sqrt(BAND[1] - BAND[0]) * band_scale
         log.append(f"ngspice_band_{case}_v = {band:.6e}")
+        total = noise_levels[case] * np.sqrt(WIDE[1] - WIDE[0]) * total_scale
+        log.append(f"ngspice_total_{case}_10_1meg_v = {total:.6e}")
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
@@ -102,6 +104,26 @@ def test_summary_takes_the_best_code(tmp_path, best):
 def test_ngspice_band_disagreement_fails(tmp_path, scale):
     psr, noise = levels("k2")
     write_folder(tmp_path, psr, noise, band_scale=scale)
+    with pytest.raises(ValueError):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.03])
+def test_ngspice_wide_disagreement_fails(tmp_path, scale):
+    psr, noise = levels("k2")
+    write_folder(tmp_path, psr, noise, total_scale=scale)
+    with pytest.raises(ValueError):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("value", ["inf", "nan", "0", "-1e-5"])
+def test_ngspice_band_not_a_level_fails(tmp_path, value):
+    psr, noise = levels("k2")
+    write_folder(tmp_path, psr, noise)
+    path = tmp_path / "run.log"
+    lines = [line if "ngspice_band_k1_v" not in line else f"ngspice_band_k1_v = {value}"
+             for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         measure(tmp_path)
 

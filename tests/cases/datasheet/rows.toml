@@ -1,4 +1,4 @@
-# two rows of our own, to try the datasheet's table generator
+# rows of our own, to try the datasheet's table generator
 [[bench]]
 name = "psr"
 deck = "benches/psr.sp"
@@ -10,6 +10,10 @@ deck = "benches/sink.sp"
 [[bench]]
 name = "pass"
 deck = "benches/pass.sp"
+
+[[bench]]
+name = "undrawn"
+deck = "tests/cases/datasheet/undrawn.sp"
 
 [[bench]]
 name = "decoder"
@@ -48,3 +52,9 @@ name = "decoder_bench"
 figure = "decoder.failures"
 max = 0
 about = "Decoder failures"
+
+[[spec]]
+name = "undrawn_row"
+figure = "undrawn.current_ua"
+max = 5
+about = "Undrawn block"
