@@ -9,11 +9,10 @@ crossing of the ranges. A serial test mode switches the cancellation off and ste
 load sink, so that both can be measured on every part.
 
 Every figure here comes from ``signoff run signoff/ferrule.toml`` and ``signoff run
-signoff/core.toml``, run by ``make test`` on commit 105eaec in the working tree (2026-12-25),
-unless it names another run. In that run the pass array and the bulk amplifier are simulated from their
-drawn layout, extracted with capacitance only, in every bench, and the other blocks from their
-schematic netlists with estimated wire loads. The model's figures come from its own bench in the
-same run, and the decoder's from Icarus and from OpenROAD in the same run.
+signoff/core.toml``, run by ``make test`` on commit 6f534f3 (2026-12-25), unless it names
+another run. In that run every block is simulated from its drawn layout, extracted with
+capacitance only, in every bench. The model's figures come from its own bench in the same run,
+and the decoder's from Icarus and from OpenROAD in the same run.
 
 Pins
 ----
@@ -98,7 +97,7 @@ Operation
 The error amplifier compares vref with 0.4 vout from the divider and drives an lvt NMOS
 common-source stage. Its load is a replica of one pass finger, diode-connected in a well of its
 own at vin and held at a low VSD by an lvt cascode, so the pass gate follows vin and the array
-mirrors the replica current 118 to 181 times (driver bench, ss_cold to ff_hot).
+mirrors the replica current 120 to 179 times (driver bench, ss_cold to ff_hot).
 
 The bulk amplifier senses vin through a 5 pF MIM capacitor. Its input transistor takes a signal
 current of vin / rs1 out of a node that feeds a 1 : 24 degenerated mirror, and the mirror's
@@ -127,8 +126,8 @@ holds near vout so that it sees the array's VSD. It mirrors that hundredth of th
 current 55 : 1 against a 5 uA copy of the bias. Near 27 mA the comparison node falls and a
 PMOS clamp lifts the pass gate toward vin. During start-up the supply current peaks at the
 end of the supply ramp, while vout is still low and the sense reads low, and then holds near
-30 mA until the output is up. The input sees at most 50 mA at the three corners (60 mA over the
-crossings), and the output settles in 51 to 74 us. Into a short the sense drain can no longer follow vout, the sense reads low,
+30 mA until the output is up. The input sees at most 50 mA at the three corners (62 mA over the
+crossings), and the output settles in 51 to 75 us. Into a short the sense drain can no longer follow vout, the sense reads low,
 and the output sources 41 to 49 mA. The limit stays off at full load (its clamp's VSG is under
 0.11 V at 10 mA and through every sink step) and its loop keeps over 80 degrees of phase margin
 while it limits.
@@ -161,10 +160,10 @@ Bulk-gain codes
      - ff_hot
 
 The codes step by about 1.27. Over the 47 crossings of the ranges (``make crossings`` on the
-extracted core, recorded in the crossings record) the closed loop's optimum moves from 0.435 at
-ss, 1.95 V and 125 C to 1.146 at ff, 1.75 V and -40 C, while the codes' own k moves with the
-resistor corner from 0.448 (code 0) to 1.082 (code 3). The best code gains at least 16.8 dB at
-every crossing, and the PSR is -58.4 dB at worst (ff, 1.75 V, 125 C).
+extracted blocks, recorded in the crossings record) the closed loop's optimum moves from 0.431
+at ss, 1.95 V and 125 C to 1.141 at ff, 1.75 V and -40 C, while the codes' own k moves with the
+resistor corner from 0.448 (code 0) to 1.082 (code 3). The best code gains at least 17.0 dB at
+every crossing, and the PSR is -58.5 dB at worst (ff, 1.75 V, 125 C).
 
 Electrical characteristics
 --------------------------
@@ -182,33 +181,33 @@ commit. Every other figure is from the run named at the top.
      - Limit
    * - PSR at 200 kHz, best code
      - 1.8 V, 10 mA, worse ESR end
-     - -65.0 dB (code 2)
-     - -65.0 dB (tt); -65.5 dB (ss_cold, code 0), -67.5 dB (ff_hot, code 3)
+     - -65.3 dB (code 2)
+     - -65.3 dB (tt); -66.7 dB (ss_cold, code 0), -68.2 dB (ff_hot, code 3)
      - -40 dB
    * - PSR with the bulk path off
      - same
-     - -45.9 dB
-     - -40.3 dB (ff_hot)
+     - -46.1 dB
+     - -40.5 dB (ff_hot)
      -
    * - PSR improvement
      - same
      - 19.1 dB
-     - 16.8 dB (ss_cold); 18.6 dB over 30 mismatch samples at tt
+     - 17.7 dB (ss_cold); 18.9 dB over 30 mismatch samples at tt
      - 10 dB
    * - PSR at 1 MHz
      - code chosen at 200 kHz
-     - -56.9 dB
-     - -55.9 dB (ss_cold)
+     - -58.6 dB
+     - -58.6 dB (tt)
      - -30 dB (stretch)
    * - PSR at light load
      - 1.8 V, 20 uA, ff_hot
      -
-     - -81.3 dB at code 3, -86.5 dB at code 1, -78.2 dB with the bulk path off
+     - -81.0 dB at code 3, -86.4 dB at code 1, -78.3 dB with the bulk path off
      -
    * - Output voltage
      - 1.75 V, 10 mA, 30 mismatch samples
-     - 1.489 to 1.510 V
-     - 1.489 to 1.510 V (ss_cold), 1.490 to 1.511 V (ff_hot)
+     - 1.485 to 1.527 V
+     - 1.484 to 1.527 V (ss_cold), 1.486 to 1.528 V (ff_hot)
      - 1.455 to 1.545 V
    * - Output voltage, no load
      - no load and 10 uA, settled from 1.5 V
@@ -217,13 +216,13 @@ commit. Every other figure is from the run named at the top.
      - 1.455 to 1.545 V (our own)
    * - Line regulation
      - 1.75 to 1.95 V, 10 mA
-     - 0.92 mV
+     - 0.93 mV
      - 1.89 mV (ff_hot)
      -
    * - Line transient
      - 1.95 to 1.75 V and back in 1 us, every code, 10 and 0.1 mA
-     - 0.94 mV excursion
-     - 1.77 mV excursion, 1.0 us to settle within 1 mV (ff_hot)
+     - 0.96 mV excursion
+     - 1.79 mV excursion, 1.1 us to settle within 1 mV (ff_hot)
      -
    * - Forward bias in the line transient
      - same
@@ -232,53 +231,73 @@ commit. Every other figure is from the run named at the top.
      - 0.25 V
    * - Load step
      - 0.1 to 10 mA and back in 1 us
-     - 5.8 mV dip, 3.1 us to 1 mV
-     - 8.9 mV dip, 8.0 us to 1 mV (ff_hot)
+     - 5.8 mV dip, 3.2 us to 1 mV
+     - 8.8 mV dip, 7.8 us to 1 mV (ff_hot)
      - 15 mV, 30 us (our own)
    * - Test sink step
      - code 0 to 7 and back, 1 mA external
-     - 3.9 mV dip, 0.65 us to 1 mV
+     - 3.9 mV dip, 0.74 us to 1 mV
      - 6.0 mV dip, 1.6 us to 1 mV (ff_hot)
      - 10 mV, 5 us (our own)
    * - Phase margin
      - 0.1 and 10 mA, 10 and 100 mOhm, every code and bulk off
-     - 62.7 deg
-     - 59.8 deg (ss_cold, 10 mA, 10 mOhm)
+     - 68.0 deg
+     - 65.2 deg (ss_cold, 10 mA, 10 mOhm)
      - 45 deg
    * - Loop crossing
      - 10 mA, 10 mOhm
-     - 544 kHz
-     - 351 kHz (ff_hot) to 644 kHz (ss_cold)
+     - 567 kHz
+     - 356 kHz (ff_hot) to 675 kHz (ss_cold)
      -
    * - Start-up to 2%
      - 10 us ramp, 150 Ohm and 15 kOhm
      - 66.6 us
-     - 74.0 us (ff_hot)
+     - 74.5 us (ff_hot)
      - 250 us
    * - Peak supply current during start-up
      - same
-     - 44.5 mA
-     - 49.5 mA (ss_cold)
+     - 44.3 mA
+     - 49.9 mA (ss_cold)
      - 80 mA (our own)
    * - Current limit
      - output pulled down to 1.2 V
      - 27.3 mA
-     - 24.9 mA (ff_hot) to 29.0 mA (ss_cold)
+     - 24.8 mA (ff_hot) to 29.4 mA (ss_cold)
      - at least 20 mA (our own)
    * - Short-circuit current
      - output through 0.5 Ohm
      - 45.9 mA
-     - 41.2 mA (ff_hot) to 48.7 mA (ss_cold)
+     - 41.1 mA (ff_hot) to 49.0 mA (ss_cold)
      - 20 to 80 mA (our own)
+   * - Output noise, 10 Hz to 100 kHz
+     - 10 mA, worst code, quiet supply and reference
+     - 79.0 uVrms
+     - 85.9 uVrms (ff_hot)
+     - 100 uVrms (our own, simulated)
+   * - Output noise, 10 Hz to 100 kHz
+     - 0.1 mA, same
+     - 68.0 uVrms
+     - 68.0 uVrms (tt); 61.4 uVrms (ff_hot)
+     - 100 uVrms (our own, simulated)
+   * - Output noise density
+     - 10 mA, at 1 kHz and 100 kHz
+     - 688 and 161 nV/rtHz
+     - 720 and 183 nV/rtHz (ff_hot)
+     -
+   * - Output noise, 10 Hz to 1 MHz
+     - 10 mA
+     - 141 uVrms
+     - 126 (ss_cold) to 141 uVrms (tt)
+     -
    * - Quiescent current
      - no load, sink off, with the 5 uA bias
      - 74.4 uA
-     - 117.1 uA (ff_hot)
+     - 117.5 uA (ff_hot)
      - 140 uA
    * - Driver current
      - 10 mA out
      - 78.6 uA
-     - 84.3 uA (ss_cold)
+     - 83.4 uA (ss_cold)
      - 300 uA (budget)
    * - Well offset below vin
      - 10 mA
@@ -303,12 +322,12 @@ commit. Every other figure is from the run named at the top.
    * - Sink current, code 7
      - vout 1.5 V
      - 8.76 mA
-     - 8.44 to 9.21 mA; 7.88 mA over 30 mismatch samples at tt
+     - 8.44 to 9.21 mA; 8.30 to 9.27 mA over 30 mismatch samples at tt
      - 7.4 to 10.1 mA
    * - pgood trip, rising and falling
      - at pg_tap, vref 0.6 V
      - 0.607 and 0.592 V
-     - hysteresis 12.4 to 16.7 mV; 11.8 to 17.4 mV over 30 mismatch samples at each corner
+     - hysteresis 12.3 to 16.6 mV; 11.5 to 17.3 mV over 30 mismatch samples at each corner
      - 9.7 to 19.4 mV
 
 Every row of the sign-off
@@ -317,16 +336,15 @@ Every row of the sign-off
 The table below holds every row of the specification and every row of our own in
 ``signoff/ferrule.toml``, with the worst value at each corner over the row's loads, ESR ends,
 supplies and mismatch samples. A row with both bounds, or with mismatch samples, shows its
-range. Source says what the bench simulates: the extracted core (the drawn pass array and bulk
-amplifier with the other blocks' schematics), the schematic of one block, one kit device, the
-model beside the extracted core, or the decoder. The rows come from ``signoff run
-signoff/ferrule.toml`` on commit 105eaec, in the bench named in the last column. Stretch rows
-gate nothing.
+range. Source says what the bench simulates: the extracted blocks, one kit device, the model
+beside the extracted blocks, or the decoder (in Icarus, or routed by OpenROAD). The rows come
+from ``signoff run signoff/ferrule.toml`` on commit 6f534f3, in the bench named in the last
+column. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
 
-The drawn core's own rows, from ``signoff run signoff/core.toml`` in the same run, each on one
-block alone. That run also passes Magic's DRC and netgen's LVS on both blocks.
+The drawn blocks' own rows, from ``signoff run signoff/core.toml`` in the same run, each on one
+block alone. That run also passes Magic's DRC and netgen's LVS on all nine blocks.
 
 .. include:: datasheet_core_rows.rst
 
@@ -334,9 +352,8 @@ Crossings and mismatch
 ----------------------
 
 ``make crossings`` runs the block benches, the psr bench and the envelope's benches (no load,
-short, limit loop and start-up) at 47 crossings of the ranges, on the extracted core, outside CI
-(crossings record, run on commit d005583, whose circuits are those of the run above). Over the
-grid:
+short, limit loop and start-up) at 47 crossings of the ranges, on the extracted blocks, outside
+CI (crossings record, run on commit 6f534f3, the commit of the run above). Over the grid:
 
 .. list-table::
    :header-rows: 1
@@ -346,12 +363,12 @@ grid:
      - Where
      - Limit
    * - PSR at 200 kHz, best code, 10 mA, the crossing's own supply
-     - -58.3 dB
+     - -58.5 dB
      - ff, 1.75 V, 125 C
      - -40 dB
    * - PSR improvement from the bulk path
-     - 16.8 dB
-     - ss, 1.8 V, -40 C
+     - 17.0 dB
+     - ff, 1.75 V, -40 C
      - 10 dB (14 dB aimed)
    * - Bulk amplifier output resistance
      - 2.83 kOhm
@@ -362,7 +379,7 @@ grid:
      - ss, 1.75 V, 125 C
      - 3 deg (budget)
    * - Driver current at 10 mA
-     - 101.5 uA
+     - 102.5 uA
      - ff, 1.75 V, -40 C
      - 300 uA (budget)
    * - Pass finger VSD above Vdsat
@@ -370,31 +387,31 @@ grid:
      - fs, 1.75 V, 125 C
      - 0.05 V
    * - Output with no load and with 10 uA
-     - 1.5051 to 1.5208 V
+     - 1.5053 to 1.5216 V
      - ss, 1.75 V, -40 C and fs, 1.95 V, 125 C
      - 1.455 to 1.545 V
    * - Short-circuit current
-     - 36.0 to 61.2 mA
+     - 36.1 to 62.3 mA
      - ss, 1.95 V, 125 C and sf, 1.75 V, -40 C
      - 20 to 80 mA
    * - Current limit at 1.2 V out
-     - 24.9 mA
+     - 24.5 mA
      - fs, 1.95 V, 125 C
      - at least 20 mA
    * - Peak supply current during start-up
-     - 60.3 mA
+     - 61.5 mA
      - sf, 1.75 V, -40 C, 150 Ohm
      - 80 mA
    * - Start-up settling to 2%
-     - 75.5 us
+     - 77.2 us
      - fs, 1.75 V, 125 C, 150 Ohm
      - 250 us
    * - Phase margin of the limit's loop into the short
-     - 80.9 deg
+     - 81.0 deg
      - ff, 1.95 V, -40 C
      - 45 deg
    * - Error amplifier input pair VSD above Vdsat
-     - 0.045 V (missed)
+     - 0.042 V (missed)
      - fs, 1.75 V, 125 C
      - 0.1 V
    * - Pass finger gds / gmbs
@@ -403,16 +420,20 @@ grid:
      - 0.43 to 1.10
 
 The two misses are our own rows and stay in the pending list with their attempts. At fs, 1.75 V
-and 125 C the error amplifier still has a gain of 12 and an error at fb of -0.30 mV, and every
+and 125 C the error amplifier still has a gain of 12 and an error at fb of -0.14 mV, and every
 fix tried for its pair costs phase margin at ss_cold. The pass finger's own gds / gmbs reads
-below the closed loop's optimum, which the psr bench puts between 0.436 and 1.146 over the grid,
-and the best code gains at least 16.8 dB at every crossing.
+below the closed loop's optimum, which the psr bench puts between 0.431 and 1.141 over the grid,
+and the best code gains at least 17.0 dB at every crossing.
 
 Mismatch rows use 30 samples with fixed seeds. The output at 1.75 V and 10 mA stays within
-1.4888 to 1.5110 V over tt, ss_cold and ff_hot, the bulk path gains at least 18.6 dB at tt, the
-power-good comparator falls at 0.5868 V or above and rises at 0.6143 V or below with 11.8 to
-17.4 mV of hysteresis over the three corners, and the sink at code 7 gives 7.88 to 9.47 mA. The
-table of rows above has each of them. Outside CI, 30 samples of the short bench at ff, 1.75 V,
+1.4843 to 1.5278 V over tt, ss_cold and ff_hot, the bulk path gains at least 18.9 dB at tt, the
+power-good comparator falls at 0.5876 V or above and rises at 0.6147 V or below with 11.5 to
+17.3 mV of hysteresis over the three corners, and the sink at code 7 gives 8.30 to 9.27 mA. The
+table of rows above has each of them. The output's range of 30 samples is wider than in the run
+of commit 105eaec (1.489 to 1.510 V), but not because of the drawing. Over 90 samples at tt
+(three seeds, ``signoff sim`` of the accuracy bench on commit 6f534f3) the output's standard
+deviation is 7.7 mV on the schematics and 8.3 mV on the extracted blocks. The extremes of 30
+samples move by several millivolts once the netlist's order gives each device another draw. Outside CI, 30 samples of the short bench at ff, 1.75 V,
 -40 C and at fs, 1.75 V, 125 C (``signoff sim`` of benches/crossings.toml on commit 105eaec)
 gave 34.8 to 65.2 mA into the short and 22.5 to 32.7 mA at 1.2 V out.
 
@@ -424,7 +445,7 @@ OpenVAF. It holds the error amplifier's gain, pole and supply feedthrough, the d
 pole, the pass array's gm, gds and gmbs with a capacitance beside each, one gain and pole for
 each bulk code, and the divider. The ``model`` bench fits it at each corner from the ea, driver
 and bulk decks, then runs the psr deck on the model and on the transistors. Its largest PSR
-difference at 200 kHz over the four codes and the bulk path off is 0.92, 1.14 and 1.50 dB at tt, ss_cold
+difference at 200 kHz over the four codes and the bulk path off is 0.89, 0.97 and 0.49 dB at tt, ss_cold
 and ff_hot, against 3 dB. The bench also prints the ratio of each fitted code's gain to the code
 below it, 1.235 to 1.330 over the three corners, and a planted slip of one rs1 tap in the layout
 script shows there (two codes fall within 5% of each other).
@@ -481,26 +502,83 @@ antenna violations, a worst setup slack of 9.54 ns and a worst hold slack of
 on the platform's cell netlist as installed. The self-checking testbench and the reset test in
 Icarus report no failure and no unknown output after reset.
 
-Drawn core
-----------
+Drawn blocks
+------------
 
-.. image:: core.png
+.. image:: blocks.png
 
-The pass array (left) and the bulk amplifier (right) are drawn by ``layout/core.py`` and judged
-on their own by ``signoff run signoff/core.toml``, which runs Magic's DRC, netgen's LVS and a
-capacitance-only extraction, then one row on each block alone. In the run of commit 105eaec
-both blocks are DRC and LVS clean, the drawn well loads the bulk amplifier with 4.82 to 4.85 pF,
-and the amplifier's phase into a stand-in for that well is -2.26 degrees at worst (ss_cold). The
-pass array takes 3157 um2 and the bulk amplifier 22105 um2, most of it the 50 by 50 um coupling
-capacitor and the unit resistor strings.
+The picture holds the nine blocks at one scale, in rows from the top: the bulk amplifier and
+the pass array, the sink and the power-good comparator, the current limit, the minimum load,
+the error amplifier and the driver, and the divider. Every block is drawn by a script of its own under layout/, on drawing primitives that the
+scripts share, and judged alone by ``signoff run signoff/core.toml``: Magic's DRC, netgen's
+LVS, a capacitance-only extraction and one row on each block. ``make extract`` merges the
+parallel fingers of each extracted netlist, and every bench of the sign-off simulates those
+nine netlists. In ``make test`` on commit 6f534f3 all nine blocks are DRC and LVS clean and
+meet their rows (the table of rows above). The blocks take these areas, as drawn, before the
+macro is assembled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Matching drawn
+   * - ferrule_ea
+     - 66.7 x 16.6 um
+     - 1,105 um2
+     - input pair common-centroid with dummies in a well at the tail, mirror load common-centroid
+   * - ferrule_driver
+     - 19.4 x 20.6 um
+     - 399 um2
+     - replica drawn as one pass finger, beside its lvt cascode
+   * - ferrule_pass
+     - 57.2 x 55.2 um
+     - 3,157 um2
+     - 100 fingers in one well ringed by its tap, dummies at both ends
+   * - ferrule_bulk_amp
+     - 252.9 x 87.4 um
+     - 22,105 um2
+     - unit resistors interleaved with dummies, 1 : 24 mirror common-centroid, 50 x 50 um MIM
+   * - ferrule_divider
+     - 128.9 x 10.1 um
+     - 1,295 um2
+     - 100 unit res_high_po, the lower leg split at both ends of the upper, dummies at the ends
+   * - ferrule_sink
+     - 156.4 x 45.3 um
+     - 7,082 um2
+     - binary segments interleaved 2 1 2 0 2 1 2, 3 um met3 buses for 8.75 mA
+   * - ferrule_minload
+     - 80.2 x 28.5 um
+     - 2,281 um2
+     - leaking pass finger in the pass well's geometry, 150 sink units in six rows of 25 around
+       the diode
+   * - ferrule_limit
+     - 84.2 x 41.4 um
+     - 3,484 um2
+     - sense finger, 55 mirror units in rows of 18, 19 and 18 around the comparison device
+   * - ferrule_pgood
+     - 154.7 x 25.4 um
+     - 3,926 um2
+     - input pair common-centroid in a well at its tail, mirror units interleaved by pairs
+   * - Sum
+     -
+     - 44,834 um2
+     -
+
+The drawn blocks moved a few figures against their schematics. The phase margin fell by 3 to
+6 degrees, mostly through the error amplifier's mirror node and tail, the PSR at 200 kHz at
+ff_hot rose by 1.2 dB, mostly through the pass array's well, and the power-good output rose to
+0.146 V during the supply ramp through 5 fF of drawn coupling. The design review's table of
+the drawn blocks gives each shift and its cause.
 
 Typical curves
 --------------
 
 The curves come from ``make plots`` (doc/plots.py), which runs the benches of the sign-off
-configuration with the extracted core, on the circuits, benches and model of commit 105eaec,
-the commit of the run above. The picture of the core and the model's plot come from the same
-command.
+configuration on the extracted blocks, on the circuits, benches and model of commit 6f534f3,
+the commit of the run above. The picture of the drawn blocks and the model's plot come from the
+same command.
 
 .. image:: psr.png
 
@@ -512,7 +590,7 @@ set the rejection whatever the code.
 
 .. image:: startup.png
 
-During start-up the supply current peaks at 45 mA at tt at the end of the 10 us ramp, while the
+During start-up the supply current peaks at 44 mA at tt at the end of the 10 us ramp, while the
 output is still low, then holds near 30 mA, so the output rises at about 20 to 28 mV/us with
 150 Ohm and 15 kOhm until the error amplifier takes over.
 
@@ -522,6 +600,15 @@ The load response is overdamped at every corner. A step of the load moves the ou
 load regulation (about 0.6 mV/mA at tt, 0.9 mV/mA at ff_hot) without dipping past its new
 level, and the step back to 0.1 mA settles more slowly because the pass device's
 transconductance is low there.
+
+.. image:: noise.png
+
+Output noise at 10 mA, code 2 and with the bulk path off, at the three corners. Below about
+50 kHz it is the flicker noise of the error amplifier's mirror load and input pair, times the
+divider's gain of 2.5, and above that the white floor of the same devices and the divider. The
+shaded band (10 Hz to 100 kHz) is the row's. The figures are simulated on the kit's typical
+flicker coefficients, which no corner moves, and real flicker noise spreads from lot to lot
+by a few dB. The note "Output noise" gives the analysis.
 
 .. image:: line.png
 

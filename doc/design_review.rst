@@ -1,9 +1,10 @@
 Design review
 =============
 
-The review ran twice. The first table holds the faults found in the plan by hand calculation,
-before any design work. The second holds the faults found by reading the first transistor
-cut's netlists and benches and simulating them, and the cases that the drawn core had to hold.
+The first table holds the faults found in the plan by hand calculation, before any design
+work. The second holds the faults found by reading the first transistor cut's netlists and
+benches and simulating them, and the cases that the drawn core had to hold. Later tables hold
+the envelope from no load to a short, and the drawing of every block with its output noise.
 No limit was eased.
 
 Unless a row names another run, the figures in the last column of both tables come from
@@ -177,7 +178,8 @@ Corners, mismatch and the drawn core
        ends, straps for 10 mA) and layout/ferrule_bulk_amp.py the bulk amplifier (interleaved
        unit resistors with dummies, common-centroid 1 : 24 mirror, 50 by 50 um MIM) with
        klayout.db, on the primitives of layout/draw.py
-     - signoff/core.toml (kind analog): Magic DRC and netgen LVS clean on both blocks
+     - signoff/core.toml (kind analog): Magic DRC and netgen LVS clean on both blocks. The
+       other seven blocks were drawn later (E1 below)
    * - B2. Blocks judged alone
      - The well's load on the bulk amplifier was an estimate (cwire)
      - Capacitance-only extraction of both blocks in every bench; rows on each block alone
@@ -190,10 +192,14 @@ Corners, mismatch and the drawn core
        Every row of the specification that is built is met
    * - B4. A layout fault must be caught
      - None planted
-     - tests/faults/rbig_dropped_zero.patch, a deliberate test bug in layout/ferrule_bulk_amp.py that
-       draws the bulk amplifier's input bias resistor a tenth as long, so the input high-pass
-       corner rises and the well leads vin at 200 kHz
-     - ``make test``: the fault is drawn, extracted and caught by the bulk_phase row
+     - tests/faults/rbig_dropped_zero.patch, a deliberate test bug that makes the bulk
+       amplifier's input bias resistor a tenth as long in its cell and its layout script alike,
+       so the input high-pass corner rises and the well leads vin at 200 kHz. A slip in the
+       layout alone is refused by LVS at extraction (tests/faults/sink_finger_slip.patch, one
+       sink segment drawn with 60 um fingers in place of 150 um)
+     - ``make test`` on commit 6f534f3: the bias resistor fault passes LVS and is caught by the
+       bulk_phase row (10.5 to 19.1 degrees against 3). The finger slip stops ``make
+       extract`` with the layout's and the schematic's widths of the segment
 
 The envelope: no load to a short
 --------------------------------
@@ -251,10 +257,11 @@ holds the same circuits (the crossings record).
      - The model bench prints the least and greatest ratio of one fitted code's bulk gain to
        the code below, rows model_code_spacing (at least 1.15) and model_code_spacing_max (at
        most 1.45). tests/faults/rs1_tap_swapped.patch, a deliberate test bug, takes rs1's
-       third tap in the layout script after segment 12 in place of 21
+       third tap after segment 12 in place of 21, in the cell and the layout script alike, so
+       LVS passes
      - model_code_spacing: 1.259, 1.276 and 1.235. Under the fault the fitted codes 1 and 2
-       nearly coincide and the least ratio reads 1.047 at tt, so the fault is caught through
-       the model bench
+       nearly coincide and the least ratio reads 0.059 to 1.047 over the three corners
+       (``make test`` on commit 6f534f3), so the fault is caught through the model bench
    * - C5. k is not a ratio of unit counts
      - The cell gave k = 24 rb / rs1 (2.4 to 0.8); the codes measure 0.999 to 0.475 at tt
      - The cell, the datasheet and note "Bulk codes over the crossing grid" give
@@ -265,8 +272,8 @@ holds the same circuits (the crossings record).
    * - C6. Load response and output noise unmeasured
      - No bench
      - sink_step (code 0 to 7 and back, 1 mA external) and load_step (0.1 to 10 mA and back
-       in 1 us), measured by ferrule/loadstep.py. Output noise is not built yet and waits
-       for the drawn blocks
+       in 1 us), measured by ferrule/loadstep.py. Output noise waited for the drawn blocks
+       and has its own bench since (N1 to N6 below)
      - sink_step: 3.9, 3.2 and 6.0 mV below the level before the step, settled within 1 mV
        in 0.65, 0.40 and 1.59 us. load_step: 5.8, 4.8 and 8.9 mV, settled in 3.1, 2.3 and
        8.0 us. Overshoot under 0.004 mV, because the response is overdamped, so the
@@ -322,3 +329,130 @@ holds 23 to 26 mA at 1.3 to 1.45 V out and 35 to 57 mA into the short over the f
 processes, both temperature ends and both supply ends; the limit fails safe when the bias
 arrives after the driver wakes; at 10 mA the clamp stays off; the new blocks add under
 -64 dB of ripple at vout and 1 to 2% to the gate capacitance.
+
+Every block drawn, and the output noise
+---------------------------------------
+
+The error amplifier, the driver, the divider, the sink, the power-good comparator, the minimum
+load and the current limit were then drawn beside the pass array and the bulk amplifier, one
+script a block on shared drawing primitives, and every bench now simulates the nine blocks
+extracted with capacitance only. The E rows hold what the drawing changed. Each shift was
+found by running eighteen benches at the three corners, and the whole-circuit bench at tt,
+once on the schematic netlists (``signoff sim --schematic``) and once on the extracted blocks,
+on the circuits of commit 6f534f3, and every figure that moved by more than 1 dB, 2 degrees
+or 10% is named below. Its cause comes from scratch copies of the bench's deck in which one
+block's extracted netlist was exchanged for its schematic. The output-noise plan (the note "Output noise", the noise bench
+and its rows) went to a review that got only the specification and that plan and worked cases
+through it on scratch decks of the schematic netlists. Its findings are N1 to N6. Unless a row
+names another run, the last column comes from ``make test`` on commit 6f534f3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by, with this cut's figure
+   * - E1. Guessed wire loads
+     - The schematics carried estimated wire capacitors (20 fF at the amplifier's output and
+       10 fF on its tail, 20 and 5 fF in the driver, 20 fF at each divider tap, 60 fF on the
+       sink's gate line and 100 fF at its output, 10 to 20 fF in the limit and the minimum
+       load) and a well diode on the amplifier's and the comparator's pairs. Drawn, the divider
+       taps carry 1.7 and 2.4 fF, the limit's detect node 42 fF and the sink's gate line 363 fF
+     - Every estimate removed. Each block is drawn with the matching it relies on: the
+       amplifier's pair common-centroid with dummies in a well of its own at the tail and its
+       load as two common-centroid fingers a side, the driver's replica as one pass finger
+       beside its lvt cascode, the divider as 100 unit resistors with the lower leg split at
+       both ends of the upper, the sink's segments interleaved 2 1 2 0 2 1 2 on 3 um met3
+       buses, the comparator's mirror interleaved. Parallel fingers of the extraction are
+       merged for the benches (note "Merged fingers in the extracted netlists")
+     - Magic DRC and netgen LVS clean on all nine blocks, each with a row of its own
+       (signoff/core.toml). No "Schematic of" line in either configuration's run
+   * - E2. Phase margin lower on the drawn blocks
+     - Loop bench at 10 mA and 10 mOhm: 73.1, 70.9 and 82.2 degrees on the schematics, 68.0,
+       65.2 and 79.4 degrees drawn (tt, ss_cold, ff_hot). The drawn error amplifier costs 3.8
+       of the 5.1 degrees at tt, with 25 fF on its mirror's diode node, 8 fF at its output
+       and 42 fF of well and wiring on its tail; the driver costs 0.8 and the divider 0.3
+     - None needed. The margin stays 20 degrees above the row's 45
+     - phase_margin: 68.0, 65.2 and 79.4 degrees
+   * - E3. Supply rejection moved at ff_hot and at 1 MHz
+     - PSR at 200 kHz at ff_hot: -69.5 dB on the schematics, -68.2 dB drawn, improvement 28.9
+       and 27.7 dB. The drawn pass array accounts for most of it (-69.1 dB with its schematic
+       alone). PSR at 1 MHz at ss_cold improves from -58.3 to -59.6 dB. With the schematic
+       amplifier alone it reads -55.9 dB, so the drawn amplifier, whose tail carries 42 fF of
+       well and wiring that its schematic lacks, gains 3.7 dB there, while the drawn driver
+       and bulk amplifier each give back 1.6 to 1.7 dB
+     - None needed
+     - PSR -65.3, -66.7 and -68.2 dB at 200 kHz, improvement 19.1, 17.7 and 27.7 dB; at
+       1 MHz -58.6, -59.6 and -61.0 dB
+   * - E4. Power-good slower and higher during the supply ramp
+     - pgood bench: the rising delay grows from 0.73, 0.67 and 0.79 us to 0.87, 0.79 and
+       0.93 us, because the comparator's internal nodes carry 52 fF (diode), 23 fF (first)
+       and 24 fF (second), slewed by about 1 uA. System bench at tt: the highest pgood level in
+       the first 8 us of the ramp rises from 0.027 to 0.146 V. The comparator's drawn output
+       couples 2.4 fF to vin and 2.5 fF to state_b against the bench's 20 fF load, while
+       nothing holds it low with vin under the thresholds. Removing those two capacitors from
+       the extraction gave 0.083 and 0.118 V
+     - None needed. The level is a quarter of the 0.6 V row, and the decision time stays
+       under a sixth of its 10 us
+     - pgood_power_up: 0.146, 0.175 and 0.125 V. pgood_delay: 1.47, 1.63 and 1.11 us
+   * - E5. Sink figures
+     - sink bench: the kick on nbias when all segments switch falls from 59.8 to 52.5 mV at tt
+       and from 53.3 to 42.5 mV at ss_cold, because the drawn gate line holds 363 fF (with
+       the schematic sink alone it is 59.8 mV again). Code 0 leakage moves between 0.2 and
+       6 nA with the drawn junctions. sink_step at ss_cold settles in 0.46 us, not 0.52 us,
+       which the drawn error amplifier sets (0.51 us with its schematic alone)
+     - None needed
+     - sink bench at code 7: 8.76, 8.44 and 9.21 mA. sink_step settling: 0.74, 0.46 and
+       1.64 us
+   * - E6. The output's mismatch range wider
+     - accuracy bench, 30 samples at tt: 1.485 to 1.527 V drawn, against 1.489 to 1.510 V in
+       the run of commit 105eaec and 1.487 to 1.516 V on today's schematics
+     - None needed. Over 90 samples (three seeds, ``signoff sim`` of the accuracy bench) the
+       standard deviation is 7.7 mV on the schematics and 8.3 mV drawn, a difference within
+       the spread of the estimate. The extremes of 30 samples move because the extracted
+       netlist's order gives each device another draw
+     - output_accuracy: 1.484 to 1.528 V over the three corners, against 1.455 to 1.545 V
+   * - N1. The 0.1 mA figure at tt
+     - The note's table gave 63.2 uVrms at 0.1 mA and tt, which is the ss_cold figure; the
+       review computed 67.8 uVrms on the schematics
+     - Table corrected
+     - output_noise: 68.0 uVrms at 0.1 mA at tt
+   * - N2. Bulk path on and off at light load
+     - The note said the codes and the bulk path off differ by under 0.1 uVrms. That holds at
+       10 mA only. At 0.1 mA the bulk path adds 1.7 uVrms at tt
+     - Note reworded
+     - output_noise_bulk_off: 66.3 uVrms at 0.1 mA at tt
+   * - N3. The best code at light load
+     - The row took the code with the best PSR at each load, k1 at 0.1 mA and k2 at 10 mA at
+       tt, while the trim is static. It changed the figure by under 0.02 uVrms
+     - The row reads the worst of the four codes
+     - output_noise: 79.0, 70.8 and 85.9 uVrms at 10 mA
+   * - N4. Supply noise in the band
+     - The note quoted -65 dB at 200 kHz, outside the band. In the band the PSR at tt is about
+       -46 dB to 1 kHz, -50 dB at 10 kHz and -64 dB at 100 kHz (code 2)
+     - Note gives the in-band PSR: 1 mVrms of supply noise near 1 kHz adds about 5 uVrms
+     - Not a row
+   * - N5. ngspice's integral taken on trust where it is infinite
+     - ferrule/noise.py accepted ``inf`` as ngspice's band value, since any finite integral is
+       within 1% of it. The integral to 1 MHz was never compared
+     - Both integrals must be finite and positive, and both are compared with ours to 1%
+     - tests/test_noise.py: inf, nan, zero and negative values fail, and a 3% gap to 1 MHz
+       fails
+   * - N6. Margin for flicker spread
+     - At ff_hot the flicker part is about 70 uVrms and the white part 49 uVrms, so 2 dB more
+       flicker power reads 101 uVrms
+     - The datasheet gives the noise as simulated on the kit's typical flicker
+       coefficients, not as a limit
+     - Not a row
+
+Consistent on checking by the noise review: one divider unit reads 1500.6, 1642.6 and
+1366.2 Ohm over the corners and the divider's share at the output is 61 nV/rtHz at tt, as the
+note says; the flicker integral of 676 nV/rtHz over the band is 65 uVrms; the source table of
+the note reproduces; 1 and 3 mA, 125 C at ss and tt, and the 0.1 Ohm ESR end all read below the
+worst case of the row; a noisy 10 kOhm reference resistor would add 10.1 uVrms; holding the
+bias current quiet changes nothing measurable; and the measurement's integral agrees with
+ngspice's to 0.004%. The review did not check the extracted netlists, the flicker
+coefficients' ratio or their spread over corners, the larger mirror load tried in the note,
+or the datasheet's plot script.

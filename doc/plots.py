@@ -66,11 +66,11 @@ def psr():
 def noise():
     runs = run("noise", ",".join(CORNERS))
     fig, axis = plt.subplots(figsize=(6, 3.8))
-    for corner in CORNERS:
-        folder = runs / corner
+    for corner, color in zip(CORNERS, ("C0", "C1", "C2")):
+        folder = one_folder(runs, f"{corner}_iload_0.01")
         for case, style in (("k2", "-"), ("off", ":")):
             data = read_wrdata(folder / f"noise_{case}.dat")
-            axis.loglog(data["frequency"], vector(data, "onoise_spectrum") * 1e9, style,
+            axis.loglog(data["frequency"], vector(data, "onoise_spectrum") * 1e9, style, color=color,
                         label=f"{corner}, {label(case)}")
     axis.axvspan(10, 100e3, color="gray", alpha=0.08)
     axis.set_xlabel("frequency (Hz)")

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Draws every block of ferrule into build/layout/CELL.gds, one script a block.
 
-Run by KLayout (klayout -zz -r layout/blocks.py). With -rd png=FILE it draws the
-blocks side by side into build/layout/blocks.gds and saves that picture as FILE."""
+Run by KLayout (klayout -zz -r layout/blocks.py). With -rd png=FILE it places the
+blocks in rows into build/layout/blocks.gds and saves that picture as FILE."""
 import importlib
 import sys
 from pathlib import Path
@@ -11,11 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 from draw import OUT, ROOT, new_layout, picture, save, write  # noqa: E402
 
-# left to right in the picture
-BLOCKS = [
-    "ferrule_pass", "ferrule_bulk_amp", "ferrule_ea", "ferrule_driver", "ferrule_limit",
-    "ferrule_minload", "ferrule_divider", "ferrule_sink", "ferrule_pgood",
+# the picture's rows, top to bottom, each left to right
+ROWS = [
+    ["ferrule_bulk_amp", "ferrule_pass"],
+    ["ferrule_sink", "ferrule_pgood"],
+    ["ferrule_limit", "ferrule_minload", "ferrule_ea", "ferrule_driver"],
+    ["ferrule_divider"],
 ]
+BLOCKS = [name for row in ROWS for name in row]
 GAP = 20000
 
 
@@ -29,11 +32,15 @@ def main():
     if "png" not in globals():
         return 0
     sheet = layout.create_cell("blocks")
-    x = 0
-    for cell in cells:
-        box = cell.bbox()
-        sheet.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + GAP
+    by_name = dict(zip(BLOCKS, cells))
+    y = 0
+    for row in ROWS:
+        x = 0
+        for name in row:
+            box = by_name[name].bbox()
+            sheet.insert(db.CellInstArray(by_name[name].cell_index(), db.Trans(x - box.left, y - box.top)))
+            x += box.width() + GAP
+        y -= max(by_name[name].bbox().height() for name in row) + GAP
     write(sheet, OUT / "blocks.gds")
     picture(OUT / "blocks.gds", ROOT / png)  # noqa: F821, defined by klayout -rd png=...
     return 0

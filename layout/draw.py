@@ -748,6 +748,23 @@ def lvtn(c, x1, y1, x2, y2):
     c.cell.shapes(c.layout.layer(*LVTN)).insert(db.Box(left, bottom, right, top))
 
 
+def dummy_gate(c, x, half, head, y0, y1, left, right):
+    """Gate of an end dummy, contacted below the row and tied by li to the columns at both sides."""
+    c.box("poly", x - half, y0 - 135, x + half, y1 + 130)
+    c.box("poly", x - head, y0 - 485, x + head, y0 - 135)
+    c.box("licon", x - 85, y0 - 405, x + 85, y0 - 235)
+    c.box("npc", x - head - 20, y0 - 505, x + head + 20, y0 - 135)
+    c.box("li", left - 85, y0 - 405, right + 85, y0 - 235)
+    c.box("li", left - 85, y0 - 405, left + 85, y0)
+    c.box("li", right - 85, y0 - 405, right + 85, y0)
+
+
+def live_gate(c, x, half, y0, y1):
+    """Gate contacted above the row, onto the gate bar."""
+    c.box("poly", x - half, y0 - 130, x + half, y1 + 135)
+    c.box("licon", x - 85, y1 + 235, x + 85, y1 + 405)
+
+
 def strapped_strip(c, kind, drain, gate, source, width, length, gates, x0, y0,
                    dummies=False, stub=600, stripe=260):
     """Gates side by side in one diffusion, strapped in met2 as the pass array's rows are.
@@ -777,17 +794,9 @@ def strapped_strip(c, kind, drain, gate, source, width, length, gates, x0, y0,
     head = max(165, half)
     for i, x in enumerate(gate_x):
         if dummies and i in (0, count - 1):
-            c.box("poly", x - half, y0 - 135, x + half, y1 + 130)
-            c.box("poly", x - head, y0 - 485, x + head, y0 - 135)
-            c.box("licon", x - 85, y0 - 405, x + 85, y0 - 235)
-            c.box("npc", x - head - 20, y0 - 505, x + head + 20, y0 - 135)
-            left, right = column_x[i], column_x[i + 1]
-            c.box("li", left - 85, y0 - 405, right + 85, y0 - 235)
-            c.box("li", left - 85, y0 - 405, left + 85, y0)
-            c.box("li", right - 85, y0 - 405, right + 85, y0)
+            dummy_gate(c, x, half, head, y0, y1, column_x[i], column_x[i + 1])
         else:
-            c.box("poly", x - half, y0 - 130, x + half, y1 + 135)
-            c.box("licon", x - 85, y1 + 235, x + 85, y1 + 405)
+            live_gate(c, x, half, y0, y1)
             c.box("mcon", x - 85, y1 + 235, x + 85, y1 + 405)
     first, last = live[0], live[-1]
     c.box("poly", first - head, y1 + 135, last + head, y1 + 485)
@@ -975,17 +984,9 @@ def mirror_array(c, kind, width, length, rows, special, nets, x0, y_top, lvt=Fal
         live = [x for x, g in zip(gate_x, gates) if g in ("unit", "special")]
         for k, (x, g) in enumerate(zip(gate_x, gates)):
             if g == "dummy":
-                c.box("poly", x - half, y - 135, x + half, y1 + 130)
-                c.box("poly", x - head, y - 485, x + head, y - 135)
-                c.box("licon", x - 85, y - 405, x + 85, y - 235)
-                c.box("npc", x - head - 20, y - 505, x + head + 20, y - 135)
-                left, right = column_x[k], column_x[k + 1]
-                c.box("li", left - 85, y - 405, right + 85, y - 235)
-                c.box("li", left - 85, y - 405, left + 85, y)
-                c.box("li", right - 85, y - 405, right + 85, y)
+                dummy_gate(c, x, half, head, y, y1, column_x[k], column_x[k + 1])
             elif g != "break":
-                c.box("poly", x - half, y - 130, x + half, y1 + 135)
-                c.box("licon", x - 85, y1 + 235, x + 85, y1 + 405)
+                live_gate(c, x, half, y, y1)
                 c.box("mcon", x - 85, y1 + 235, x + 85, y1 + 405)
         c.box("poly", live[0] - head, y1 + 135, live[-1] + head, y1 + 485)
         c.box("npc", live[0] - head - 20, y1 + 135, live[-1] + head + 20, y1 + 505)
@@ -1142,15 +1143,17 @@ def write(cell, path):
 
 
 def picture(gds, png):
-    """A small overview of the core, run inside klayout -zz where pya has a LayoutView."""
+    """A small overview of the blocks, run inside klayout -zz where pya has a LayoutView."""
     import pya
 
     view = pya.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LYP))
+    # pin labels would cover the small blocks
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 800, 600)
+    view.save_image(str(png), 1000, 720)
 
 
 def save(cell, name=None):

@@ -11,8 +11,8 @@ Where it comes from
 
 We split the noise at tt and 10 mA into its sources with one ``noise`` point at 1 kHz and one at
 100 kHz and ngspice's list of every device's share, in a scratch copy of the noise bench's
-deck from the run of commit NOISE_RUN (drawn blocks, best code), not a row. The densities at
-the output are:
+deck on the drawn blocks of commit 301ed23, whose circuits are those of 6f534f3, at the best
+code. It is not a row. The densities at the output are:
 
 .. list-table::
    :header-rows: 1
@@ -37,9 +37,9 @@ the output are:
      - 161 nV/rtHz
 
 The mirror load dominates, and mostly by its flicker noise. Its two NMOS devices (W 8, L 4 um,
-two fingers each) carry 5 uA each, half of the 10 uA tail, in moderate inversion, so their gm
-(about 66 uS) is above the lvt pair's (about 57 uS), and the kit's NMOS flicker coefficient is
-about eight times its lvt PMOS one. Referred to
+two fingers each) carry 4.6 uA each in moderate inversion, so their gm (62 uS) is above the
+lvt pair's (54 uS), and the kit's NMOS flicker coefficient is about eight times its lvt PMOS
+one. Referred to
 the amplifier's input, a load device adds its own noise current over the pair's gm squared, and
 that came to 13.5 times the pair's own noise power at 1 kHz. At 100 kHz the flicker of the
 load is still about as large as its thermal noise.
@@ -54,7 +54,9 @@ matches the divider's sum.
 
 The bulk path changes little. With the bulk amplifier on, its mirror and resistors add
 noise to the well, which reaches the output through the pass array's gmbs and is then
-suppressed by the loop. The best code and the bulk path off differ by under 0.1 uVrms.
+suppressed by the loop. At 10 mA the codes and the bulk path off differ by under 0.1 uVrms. At
+0.1 mA the loop is slower and the bulk path adds 1.7 uVrms at tt (68.0 against 66.3 uVrms),
+most of it near 100 kHz.
 
 The budget
 ----------
@@ -64,10 +66,10 @@ ln(f2/f1). From 10 Hz to 100 kHz that is ln(10^4) = 9.2. The white part at tt (t
 the thermal noise of the pair and the load) is about 130 nV/rtHz, which leaves 676 nV/rtHz of
 flicker at 1 kHz and 65 uVrms from it alone. The kit's flicker exponents are 0.84 (nfet_01v8)
 and 0.88 (pfet_01v8_lvt), a little flatter than 1/f, and the numerical integral of the flicker
-part is 69 uVrms. The white part adds 41 uVrms over the band, for 79 uVrms in all, which is
+part is 68 uVrms. The white part adds 41 uVrms over the band, for 79 uVrms in all, which is
 what the bench gives at tt.
 
-.. list-table:: Output noise, 10 Hz to 100 kHz, best code (run of commit NOISE_RUN)
+.. list-table:: Output noise, 10 Hz to 100 kHz, worst code (make test on commit 6f534f3)
    :header-rows: 1
 
    * - Load
@@ -79,16 +81,18 @@ what the bench gives at tt.
      - 70.8 uVrms
      - 85.9 uVrms
    * - 0.1 mA
+     - 68.0 uVrms
      - 63.2 uVrms
-     - 63.1 uVrms
      - 61.4 uVrms
 
 The kit's flicker coefficients are the same at every process corner and carry no mismatch, so
 the corners move only kT and the operating points, and temperature moves the figure most. The
 specification sets no noise limit, so the row is ours: 100 uVrms at 0.1 and 10 mA at every
-corner, with the bulk path at its best code and off. That is the simulated 85.9 uVrms at
+corner, at the worst of the four codes (the trim is static) and with the bulk path off. That is the simulated 85.9 uVrms at
 ff_hot plus 1.3 dB, and it catches a doubling of the noise power. Real flicker noise varies
-from lot to lot by a few dB, which no bench here covers. The kit's res_high_po has no flicker
+from lot to lot by a few dB, which no bench here covers. At ff_hot the flicker part is about
+70 uVrms and the white part 49 uVrms, so 2 dB more flicker power would take the output to
+about 101 uVrms. The datasheet therefore gives the figure as simulated, not as a limit. The kit's res_high_po has no flicker
 model either, so the divider's 10 uA adds no 1/f noise in simulation.
 
 The band stops at 100 kHz, below the loop's crossing near 500 kHz, where the density stays
@@ -110,8 +114,10 @@ noiseless (its 10 kOhm reference resistance and the bias source's 20 MOhm are no
 resistors), so the figure is the macro's own. A reference's noise reaches the output times
 2.5 up to the loop's crossing, so a system adds 2.5 times the reference's noise in root sum
 square (the 10 kOhm alone would add about 10 uVrms). Supply noise reaches the output through
-the PSR curve of the datasheet (-65 dB at 200 kHz at the best code at tt), so 1 mVrms of
-supply noise near 200 kHz adds about 0.6 uVrms.
+the PSR curve of the datasheet. Inside the band the loop's gain sets it, not the bulk path:
+about -46 dB from 10 Hz to 1 kHz, -50 dB at 10 kHz and -64 dB at 100 kHz at tt (a scratch ac
+run of the noise bench's circuit on the schematic netlists, code 2). So 1 mVrms of supply
+noise near 1 kHz adds about 5 uVrms.
 
 The bench
 ---------
