@@ -509,7 +509,9 @@ Drawn blocks
 
 The picture holds the nine blocks at one scale, in rows from the top: the bulk amplifier and
 the pass array, the sink and the power-good comparator, the current limit, the minimum load,
-the error amplifier and the driver, and the divider. Every block is drawn by a script of its own under layout/, on drawing primitives that the
+the error amplifier and the driver, and the divider.
+
+Every block is drawn by a script of its own under layout/, on drawing primitives that the
 scripts share, and judged alone by ``signoff run signoff/core.toml``: Magic's DRC, netgen's
 LVS, a capacitance-only extraction and one row on each block. ``make extract`` merges the
 parallel fingers of each extracted netlist, and every bench of the sign-off simulates those

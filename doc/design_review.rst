@@ -7,12 +7,12 @@ benches and simulating them, and the cases that the drawn core had to hold. Late
 the envelope from no load to a short, and the drawing of every block with its output noise.
 No limit was eased.
 
-Unless a row names another run, the figures in the last column of both tables come from
-``signoff run signoff/ferrule.toml`` (``make test`` on a clean clone of commit 808774d), in
+Unless a row names another run, the figures in the last column of the first two tables come
+from ``signoff run signoff/ferrule.toml`` (``make test`` on a clean clone of commit 808774d), in
 which the pass array and the bulk amplifier are simulated from their drawn layout, extracted
 with capacitance only, and from ``make crossings`` over the 47 crossings of the ranges on the
-same extracted core (the crossings record). The design notes in doc/notes give the attempts
-behind each fix.
+same extracted core (the crossings record of that time). The later tables name their own runs.
+The design notes in doc/notes give the attempts behind each fix.
 
 The plan
 --------

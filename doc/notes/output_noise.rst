@@ -39,9 +39,8 @@ code. It is not a row. The densities at the output are:
 The mirror load dominates, and mostly by its flicker noise. Its two NMOS devices (W 8, L 4 um,
 two fingers each) carry 4.6 uA each in moderate inversion, so their gm (62 uS) is above the
 lvt pair's (54 uS), and the kit's NMOS flicker coefficient is about eight times its lvt PMOS
-one. Referred to
-the amplifier's input, a load device adds its own noise current over the pair's gm squared, and
-that came to 13.5 times the pair's own noise power at 1 kHz. At 100 kHz the flicker of the
+one. Referred to the amplifier's input, a load device adds its own noise current over the
+pair's gm squared, and that came to 13.5 times the pair's own noise power at 1 kHz. At 100 kHz the flicker of the
 load is still about as large as its thermal noise.
 
 The divider gives a flat 61 nV/rtHz. With the loop holding fb at vref, the upper 60 units
@@ -88,11 +87,12 @@ what the bench gives at tt.
 The kit's flicker coefficients are the same at every process corner and carry no mismatch, so
 the corners move only kT and the operating points, and temperature moves the figure most. The
 specification sets no noise limit, so the row is ours: 100 uVrms at 0.1 and 10 mA at every
-corner, at the worst of the four codes (the trim is static) and with the bulk path off. That is the simulated 85.9 uVrms at
-ff_hot plus 1.3 dB, and it catches a doubling of the noise power. Real flicker noise varies
-from lot to lot by a few dB, which no bench here covers. At ff_hot the flicker part is about
-70 uVrms and the white part 49 uVrms, so 2 dB more flicker power would take the output to
-about 101 uVrms. The datasheet therefore gives the figure as simulated, not as a limit. The kit's res_high_po has no flicker
+corner, at the worst of the four codes (the trim is static) and with the bulk path off. That
+is the simulated 85.9 uVrms at ff_hot plus 1.3 dB, and it catches a doubling of the noise
+power. Real flicker noise varies from lot to lot by a few dB, which no bench here covers. At
+ff_hot the flicker part is about 70 uVrms and the white part 49 uVrms, so 2 dB more flicker
+power would take the output to about 101 uVrms. The datasheet therefore marks the figure as
+simulated on the kit's typical flicker coefficients. The kit's res_high_po has no flicker
 model either, so the divider's 10 uA adds no 1/f noise in simulation.
 
 The band stops at 100 kHz, below the loop's crossing near 500 kHz, where the density stays
@@ -115,9 +115,9 @@ resistors), so the figure is the macro's own. A reference's noise reaches the ou
 2.5 up to the loop's crossing, so a system adds 2.5 times the reference's noise in root sum
 square (the 10 kOhm alone would add about 10 uVrms). Supply noise reaches the output through
 the PSR curve of the datasheet. Inside the band the loop's gain sets it, not the bulk path:
-about -46 dB from 10 Hz to 1 kHz, -50 dB at 10 kHz and -64 dB at 100 kHz at tt (a scratch ac
-run of the noise bench's circuit on the schematic netlists, code 2). So 1 mVrms of supply
-noise near 1 kHz adds about 5 uVrms.
+about -46 dB from 10 Hz to 1 kHz, -50 dB at 10 kHz and -64 dB at 100 kHz at tt (the noise
+review's scratch ac run of the noise bench's circuit on the schematic netlists, code 2). So
+1 mVrms of supply noise near 1 kHz adds about 5 uVrms.
 
 The bench
 ---------
