@@ -431,13 +431,19 @@ def first_fit(spans, low_tracks):
     return level_of
 
 
+def channel_height(pins, low_tracks=()):
+    """Height of the tracks that draw.channel lays for these pins."""
+    _, _, track = channel_levels(pins, low_tracks)
+    return (max(track.values()) + 1) * TRACK_PITCH
+
+
 def channel(c, block, pins, y0):
     """Horizontal met2 tracks from y0 up, one a net and packed where the nets do not overlap.
 
     Pins below end on met1 stubs (via1), pins above on met3 stubs (via2). A port's
     track carries its label."""
     nets, spans, track = channel_levels(pins, block.low_tracks)
-    top = y0 + (max(track.values()) + 1) * TRACK_PITCH
+    top = y0 + channel_height(pins, block.low_tracks)
     for left, right, net in spans:
         yc = y0 + track[net] * TRACK_PITCH + TRACK_PITCH // 2
         c.box("met2", left, yc - TRACK_WIDTH // 2, right, yc + TRACK_WIDTH // 2)
@@ -508,8 +514,7 @@ def two_rows(layout, block, lower, upper):
                 item_pins, right, _ = res_bank(up, block, content, x, 0, "met3")
             upper_pins += item_pins
             x = right + 2000
-        _, _, track = channel_levels(pins + upper_pins, block.low_tracks)
-        upper_y = channel_y + (max(track.values()) + 1) * TRACK_PITCH + 1000
+        upper_y = channel_y + channel_height(pins + upper_pins, block.low_tracks) + 1000
         c.cell.insert(db.CellInstArray(up.cell.cell_index(), db.Trans(0, upper_y)))
         for pin in upper_pins:
             pin.y += upper_y

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 from draw import (LICON, LICON_SPACE, MCON, MCON_SPACE, TRACK_PITCH, VIA1, VIA1_SPACE, VIA2, VIA2_SPACE,  # noqa: E402
-                  Block, Cell, Pin, channel, channel_levels, mos_region, run_alone, strip_top, tap_row)
+                  Block, Cell, Pin, channel, channel_height, mos_region, run_alone, strip_top, tap_row)
 
 # Logic and bias leg: name, (type, drain, gate, source, W um, L um, fingers)
 SINK_MOS = {
@@ -285,8 +285,7 @@ def draw(layout):
 
     upper, upper_pins, bottom, labels = array(layout)
     channel_y = lower_top + 1000
-    _, _, track = channel_levels(pins + upper_pins, BLOCK.low_tracks)
-    upper_y = channel_y + (max(track.values()) + 1) * TRACK_PITCH + 1000
+    upper_y = channel_y + channel_height(pins + upper_pins, BLOCK.low_tracks) + 1000
     c.cell.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(0, upper_y - bottom)))
     for pin in upper_pins:
         pin.y = upper_y
