@@ -71,23 +71,26 @@ model: netlists venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml model --corner $(CORNER_NAME) --out $(MODEL_OUT)
 	python3 -m ferrule.model plot $(MODEL_OUT)/spec/model/$(CORNER_NAME)_* doc/model_$(CORNER_NAME)
 
-# drawn blocks: GDS into build/layout, which every bench of the sign-off simulates
-# extracted. KLayout runs the scripts, so the venv needs no klayout module.
+# drawn blocks and the macro: GDS and the macro's LEF into build/layout, which every
+# bench of the sign-off simulates extracted. KLayout runs the scripts, so the venv
+# needs no klayout module.
 gds:
 	klayout -zz -r layout/blocks.py
 
-# Magic's extraction of each block (capacitance only), its parallel fingers merged
-# into one instance each for the benches of both configurations
+# Magic's extraction of each block and of the whole macro (capacitance only), parallel
+# fingers merged into one instance each for the benches of every configuration
 BLOCKS = ferrule_ea ferrule_driver ferrule_pass ferrule_bulk_amp ferrule_divider ferrule_sink ferrule_minload ferrule_limit ferrule_pgood
 
 extract: gds venv
 	$(SIGNOFF) extract signoff/core.toml
-	python3 -m ferrule.merge $(BUILD)/extracted $(BUILD)/merged $(BLOCKS)
+	$(SIGNOFF) extract signoff/macro.toml -D extracted=
+	python3 -m ferrule.merge $(BUILD)/extracted $(BUILD)/merged $(BLOCKS) ferrule
 
-# the blocks' own sign-off, and a picture of them for the docs
+# the blocks' and the macro's own sign-off, and pictures of them for the docs
 layout: netlists venv
-	klayout -zz -r layout/blocks.py -rd png=doc/blocks.png
+	klayout -zz -r layout/blocks.py -rd png=doc/blocks.png -rd macro_png=doc/macro.png
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/macro.toml
 
 plots: venv
 	python3 doc/plots.py

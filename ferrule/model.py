@@ -199,10 +199,12 @@ def deck(bench, includes, top=(), control=()):
     return out
 
 
-def run_spice(folder, name, lines, vdd):
+def run_spice(folder, name, lines, vdd, parameters=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text("\n".join([*lines, f".param vdd={vdd}", ".end"]) + "\n")
+    # last, so they win over the header's and the deck's own
+    settings = [f".param {key}={value}" for key, value in dict(parameters).items()]
+    path.write_text("\n".join([*lines, f".param vdd={vdd}", *settings, ".end"]) + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)

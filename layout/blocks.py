@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Draws every block of ferrule into build/layout/CELL.gds, one script a block.
 
-Run by KLayout (klayout -zz -r layout/blocks.py). With -rd png=FILE it places the
-blocks in rows into build/layout/blocks.gds and saves that picture as FILE."""
+Run by KLayout (klayout -zz -r layout/blocks.py). It then draws the hard macro from them
+into build/layout/ferrule.gds with its abstract, ferrule.lef. With -rd png=FILE it places
+the blocks in rows into build/layout/blocks.gds and saves that picture as FILE, and with
+-rd macro_png=FILE a picture of the macro."""
 import importlib
 import sys
 from pathlib import Path
@@ -10,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
 from draw import OUT, ROOT, new_layout, picture, save, write  # noqa: E402
+import ferrule  # noqa: E402
 
 # the picture's rows, top to bottom, each left to right
 ROWS = [
@@ -29,10 +32,15 @@ def main():
         cell = importlib.import_module(name).draw(layout)
         save(cell)
         cells.append(cell)
+    by_name = dict(zip(BLOCKS, cells))
+    macro, pins = ferrule.draw(layout, by_name)
+    save(macro)
+    ferrule.lef(macro, pins, OUT / "ferrule.lef")
+    if "macro_png" in globals():
+        picture(OUT / "ferrule.gds", ROOT / macro_png)  # noqa: F821, defined by klayout -rd macro_png=...
     if "png" not in globals():
         return 0
     sheet = layout.create_cell("blocks")
-    by_name = dict(zip(BLOCKS, cells))
     y = 0
     for row in ROWS:
         x = 0

@@ -1,0 +1,64 @@
+ferrule macro loop gain by Middlebrook double injection
+.param vdd=1.8 iload=10m esr=0.1
+
+vin vin 0 dc {vdd}
+vref vref_src 0 0.6
+rref vref_src vref 10k
+iib vin ibias 5u
+rib vin ibias 20Meg
+vt0 trim0 0 0
+vt1 trim1 0 0
+vbo bulk_off 0 0
+vs0 sink0 0 0
+vs1 sink1 0 0
+vs2 sink2 0 0
+* the flat macro, its amplifier's input gates moved from fb to fb_x
+xdut vin 0 vout vref ibias trim0 trim1 bulk_off sink0 sink1 sink2 pgood fb fb_x ferrule
+cout vout esr_node 1u
+resr esr_node 0 {esr}
+iload vout 0 {iload}
+
+* break: y is the divider side (fb), x the amplifier side (fb_x)
+* The amplifier input's wiring stays on fb with the divider's. Its capacitance to ea_out is then a
+* path from ea_out to fb inside the measured loop, and the margin reads a little above loop.sp's.
+vinj fb_m fb dc 0 ac 0
+vsx fb_m fb_x dc 0
+iinj 0 fb_m dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vin)
+set supply = "$&supply"
+
+set cases = ( k0 k1 k2 k3 off )
+set bit0 = ( 0 1 0 1 0 )
+set bit1 = ( 0 0 1 1 0 )
+set off = ( 0 0 0 0 1 )
+foreach n 1 2 3 4 5
+  alter vt0 dc = $bit0[$n]*$supply
+  alter vt1 dc = $bit1[$n]*$supply
+  alter vbo dc = $off[$n]*$supply
+  op
+  let forward = v(vin) - v(xdut.bulk)
+  echo "forward_bias_v = $&forward"
+
+  * voltage injection
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 40 10 100Meg
+  let tv = -v(fb)/v(fb_x)
+  set vplot = $curplot
+
+  * current injection: i(y) flows from the divider into the break, i(x) on into the amplifier
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 10 100Meg
+  let ti = i(vinj)/i(vsx)
+  let tv = {$vplot}.tv
+  wrdata loop_$cases[$n].dat tv ti
+end
+.endc
+.end
