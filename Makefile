@@ -12,7 +12,7 @@ CORNER ?= tt
 CORNER_NAME = $(or $(filter tt,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_cold),$(if $(filter ff,$(CORNER)),ff_hot),$(CORNER))
 AT = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN))
 
-.PHONY: all netlists venv test psr corners testmode crossings model plots gds extract layout clean
+.PHONY: all netlists venv test psr corners testmode crossings model plots gds macro extract layout clean
 
 all: netlists testmode-cosim venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml system --corner tt
@@ -71,18 +71,24 @@ model: netlists venv extract
 	$(SIGNOFF) sim signoff/ferrule.toml model --corner $(CORNER_NAME) --out $(MODEL_OUT)
 	python3 -m ferrule.model plot $(MODEL_OUT)/spec/model/$(CORNER_NAME)_* doc/model_$(CORNER_NAME)
 
-# drawn blocks and the macro: GDS and the macro's LEF into build/layout, which every
-# bench of the sign-off simulates extracted. KLayout runs the scripts, so the venv
-# needs no klayout module.
+# drawn blocks: GDS into build/layout, which every bench of the sign-off simulates
+# extracted. KLayout runs the scripts, so the venv needs no klayout module.
 gds:
 	klayout -zz -r layout/blocks.py
+
+# the hard macro from the drawn blocks, with its abstract (LEF)
+macro:
+	klayout -zz -r layout/ferrule.py
 
 # Magic's extraction of each block and of the whole macro (capacitance only), parallel
 # fingers merged into one instance each for the benches of every configuration
 BLOCKS = ferrule_ea ferrule_driver ferrule_pass ferrule_bulk_amp ferrule_divider ferrule_sink ferrule_minload ferrule_limit ferrule_pgood
 
+# The blocks are matched first, so a slip in one of them is refused there and not met
+# again as a macro that cannot be wired.
 extract: gds venv
 	$(SIGNOFF) extract signoff/core.toml
+	$(MAKE) -s macro
 	$(SIGNOFF) extract signoff/macro.toml -D extracted=
 	python3 -m ferrule.merge $(BUILD)/extracted $(BUILD)/merged $(BLOCKS) ferrule
 

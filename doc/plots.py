@@ -188,7 +188,7 @@ def model():
 
 
 def blocks():
-    subprocess.run(["klayout", "-zz", "-r", "layout/blocks.py", "-rd", "png=doc/blocks.png"],
+    subprocess.run(["klayout", "-zz", "-r", "layout/blocks.py", "-rd", "png=doc/blocks.png", "-rd", "macro_png=doc/macro.png"],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
 
 

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Draws every block of ferrule into build/layout/CELL.gds, one script a block.
 
-Run by KLayout (klayout -zz -r layout/blocks.py). It then draws the hard macro from them
-into build/layout/ferrule.gds with its abstract, ferrule.lef. With -rd png=FILE it places
-the blocks in rows into build/layout/blocks.gds and saves that picture as FILE, and with
--rd macro_png=FILE a picture of the macro."""
+Run by KLayout (klayout -zz -r layout/blocks.py). With -rd png=FILE it places the
+blocks in rows into build/layout/blocks.gds and saves that picture as FILE, and with
+-rd macro_png=FILE it draws the macro (layout/ferrule.py) and saves its picture."""
 import importlib
 import sys
 from pathlib import Path
@@ -33,10 +32,8 @@ def main():
         save(cell)
         cells.append(cell)
     by_name = dict(zip(BLOCKS, cells))
-    macro, pins = ferrule.draw(layout, by_name)
-    save(macro)
-    ferrule.lef(macro, pins, OUT / "ferrule.lef")
     if "macro_png" in globals():
+        ferrule.save(layout, by_name)
         picture(OUT / "ferrule.gds", ROOT / macro_png)  # noqa: F821, defined by klayout -rd macro_png=...
     if "png" not in globals():
         return 0

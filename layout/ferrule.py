@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import klayout.db as db  # noqa: E402
-from draw import LAYERS, Cell  # noqa: E402
+from draw import LAYERS, OUT, Cell, new_layout, save as save_block  # noqa: E402
 
 # The schematic's ports, in its order, which the pins keep from west to east on the south edge
 PORTS = ["vin", "vss", "vout", "vref", "ibias", "trim0", "trim1", "bulk_off", "sink0", "sink1", "sink2", "pgood"]
@@ -519,7 +519,14 @@ def lef(cell, pins, path):
     Path(path).write_text("\n".join(lines))
 
 
+def save(layout, cells):
+    """The macro and its abstract into build/layout/, from the drawn block cells."""
+    macro, pins = draw(layout, cells)
+    save_block(macro)
+    lef(macro, pins, OUT / "ferrule.lef")
+
+
 if __name__ == "__main__":
     from blocks import BLOCKS
-    from draw import run_alone
-    sys.exit(run_alone(lambda layout: draw(layout, {name: __import__(name).draw(layout) for name in BLOCKS})[0]))
+    layout = new_layout()
+    save(layout, {name: __import__(name).draw(layout) for name in BLOCKS})

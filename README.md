@@ -116,11 +116,12 @@ Other targets:
 | `make testmode` | decoder image for ngspice, then the decoder testbenches |
 | `make crossings` | each block bench, the PSR bench and the envelope's benches (no load, short, limit loop, start-up) at the 47 crossings of the ranges, on the extracted blocks, recorded in `doc/crossings.md`, misses included |
 | `make gds` | every block drawn into `build/layout` |
-| `make extract` | the drawn blocks extracted with capacitance only and their parallel fingers merged, into `build/merged`, which every bench simulates |
-| `make layout` | the picture of the drawn blocks in `doc/blocks.png` and their own sign-off |
+| `make macro` | the hard macro drawn from the blocks into `build/layout/ferrule.gds`, with its abstract `ferrule.lef` |
+| `make extract` | the drawn blocks matched and extracted with capacitance only, then the macro drawn and extracted whole, their parallel fingers merged into `build/merged`, which every bench simulates |
+| `make layout` | the pictures of the drawn blocks and of the macro (`doc/blocks.png`, `doc/macro.png`) and their own sign-off |
 | `make model CORNER=ss` | the model fitted at one corner against the extracted transistors, its parameters and plot in `doc/` |
 | `make flow` | the decoder through the OpenROAD flow into `build/flow`, with its timing at both corners |
-| `make plots` | the datasheet's curves and the picture of the drawn blocks |
+| `make plots` | the datasheet's curves and the pictures of the drawn blocks and of the macro |
 
 The decoder image is loaded by an absolute path that ngspice lowercases, so the checkout must
 sit under a path without capitals.
