@@ -8,10 +8,12 @@ own output conductance, so the rejection at 200 kHz is better than -58 dB over e
 crossing of the ranges. A serial test mode switches the cancellation off and steps an on-chip
 load sink, so that both can be measured on every part.
 
-Every figure here comes from ``signoff run signoff/ferrule.toml`` and ``signoff run
-signoff/core.toml``, run by ``make test`` on commit 6f534f3 (2026-12-25), unless it names
-another run. In that run every block is simulated from its drawn layout, extracted with
-capacitance only, in every bench. The model's figures come from its own bench in the same run,
+Every figure here comes from ``signoff run`` of signoff/ferrule.toml, signoff/core.toml and
+signoff/macro.toml, run by ``make test`` on commit 35964f2 (2026-12-25), unless it names
+another run. The blocks and their benches are unchanged since commit 6f534f3, whose run gave
+the same figures for every row that the two runs share. Every bench simulates the blocks from
+their drawn layout, extracted with capacitance only, and the macro's own benches simulate the
+whole macro extracted as one cell. The model's figures come from its own bench in the same run,
 and the decoder's from Icarus and from OpenROAD in the same run.
 
 Pins
@@ -47,6 +49,9 @@ Pins
    * - bulk_off, sink0 to sink2
      - input
      - from the test-mode decoder; low in the field
+
+Every pin lies on met4 at the macro's south edge, and the section on the hard macro gives their
+places.
 
 Operating conditions
 --------------------
@@ -338,7 +343,7 @@ The table below holds every row of the specification and every row of our own in
 supplies and mismatch samples. A row with both bounds, or with mismatch samples, shows its
 range. Source says what the bench simulates: the extracted blocks, one kit device, the model
 beside the extracted blocks, or the decoder (in Icarus, or routed by OpenROAD). The rows come
-from ``signoff run signoff/ferrule.toml`` on commit 6f534f3, in the bench named in the last
+from ``signoff run signoff/ferrule.toml`` on commit 35964f2, in the bench named in the last
 column. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
@@ -353,7 +358,8 @@ Crossings and mismatch
 
 ``make crossings`` runs the block benches, the psr bench and the envelope's benches (no load,
 short, limit loop and start-up) at 47 crossings of the ranges, on the extracted blocks, outside
-CI (crossings record, run on commit 6f534f3, the commit of the run above). Over the grid:
+CI (crossings record, run on commit 6f534f3, whose blocks and benches are those of the run
+above). Over the grid:
 
 .. list-table::
    :header-rows: 1
@@ -515,7 +521,7 @@ Every block is drawn by a script of its own under layout/, on drawing primitives
 scripts share, and judged alone by ``signoff run signoff/core.toml``: Magic's DRC, netgen's
 LVS, a capacitance-only extraction and one row on each block. ``make extract`` merges the
 parallel fingers of each extracted netlist, and every bench of the sign-off simulates those
-nine netlists. In ``make test`` on commit 6f534f3 all nine blocks are DRC and LVS clean and
+nine netlists. In ``make test`` on commit 35964f2 all nine blocks are DRC and LVS clean and
 meet their rows (the table of rows above). The blocks take these areas, as drawn, before the
 macro is assembled:
 
@@ -574,13 +580,127 @@ ff_hot rose by 1.2 dB, mostly through the pass array's well, and the power-good 
 0.146 V during the supply ramp through 5 fF of drawn coupling. The design review's table of
 the drawn blocks gives each shift and its cause.
 
+Hard macro
+----------
+
+.. image:: macro.png
+
+The macro is one cell, ``ferrule``, 273.5 by 245.3 um (0.067 mm2, 1.12 wide to 1 high), in
+which the nine drawn blocks take 67% of the area. layout/ferrule.py places them unchanged and
+joins them with met4 columns and met5 trunks at coordinates that it works out from each
+block's port tracks, and writes the abstract, build/layout/ferrule.lef (CLASS BLOCK, every
+pin on met4, every layer obstructed over the rest of the outline). From the south edge up it
+holds the power-good comparator, the sink beside the minimum load, the current limit, the
+pass array and the error amplifier with the driver turned over above it, and the bulk
+amplifier across the top. The divider stands at the east edge with its taps facing the
+amplifier.
+
+vin comes from its pin up a 10 um met4 strap at the west edge to a 6.6 um met5 trunk over the
+pass array's source bus, and vout leaves the drain bus down a 10 um met4 strap to its pin,
+through the sink's drain bar. Both are drawn for 62 mA, the highest short-circuit current of
+the crossings, at the current density of the kit's technology LEF (average, Tj 90 C), and the
+script refuses a supply strap or cut field that carries less. The amplifier's output rises
+6 um straight into the driver above it. fb, vref and the divider's pgood tap run in the
+channel east of the amplifier and down beside the divider, away from vin and vout, and the
+test sink's ground return has a strap of its own to the vss pin.
+
+Every pin sits on met4 at the south edge, 2 um deep, in the schematic's port order from west
+to east:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Edge
+     - From x (um)
+     - Width (um)
+   * - vin
+     - met4
+     - south
+     - 3.0
+     - 10
+   * - vss
+     - met4
+     - south
+     - 40.0
+     - 10
+   * - vout
+     - met4
+     - south
+     - 106.0
+     - 10
+   * - vref
+     - met4
+     - south
+     - 124.5
+     - 1
+   * - ibias
+     - met4
+     - south
+     - 131.2
+     - 1
+   * - trim0
+     - met4
+     - south
+     - 133.5
+     - 1
+   * - trim1
+     - met4
+     - south
+     - 135.8
+     - 1
+   * - bulk_off
+     - met4
+     - south
+     - 138.1
+     - 1
+   * - sink0
+     - met4
+     - south
+     - 149.5
+     - 1
+   * - sink1
+     - met4
+     - south
+     - 155.5
+     - 1
+   * - sink2
+     - met4
+     - south
+     - 161.5
+     - 1
+   * - pgood
+     - met4
+     - south
+     - 235.5
+     - 1
+
+``signoff run signoff/macro.toml`` checks the cell whole: Magic's DRC, netgen's LVS against
+cells/ferrule.spice with its nine blocks, the LEF against the layout, and a capacitance-only
+extraction of the whole cell, whose merged netlist the macro's benches simulate. The loop
+bench breaks the loop at the amplifier's input gates inside that netlist, and a planted slip
+(the amplifier's inputs swapped in the top's wiring) is refused by LVS. In ``make test`` on
+commit 35964f2 the cell passes all of them, with these rows:
+
+.. include:: datasheet_macro_rows.rst
+
+The wiring between the blocks moves the main figures little. The table gives each figure on
+the whole macro against the same bench on the leaf blocks, in the same run. The phase margin
+on the leaf blocks is the one with the loop broken at the amplifier's input gates as well
+(row phase_margin_gates), which reads about 1.4 degrees above the locked row's break at the
+amplifier's port. The note "Wiring between the blocks" gives the nets behind each shift.
+
+.. include:: datasheet_macro_cost.rst
+
 Typical curves
 --------------
 
 The curves come from ``make plots`` (doc/plots.py), which runs the benches of the sign-off
 configuration on the extracted blocks, on the circuits, benches and model of commit 6f534f3,
-the commit of the run above. The picture of the drawn blocks and the model's plot come from the
-same command.
+which are those of the run above. The picture of the drawn blocks and the model's plot come
+from the same command. The picture of the macro was drawn on commit 35964f2 by the same
+script that ``make plots`` calls (``klayout -zz -r layout/blocks.py -rd macro_png=doc/macro.png``).
 
 .. image:: psr.png
 

@@ -78,6 +78,8 @@ def read_values(path):
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec and "max" in spec:
+        if spec["min"] == spec["max"]:
+            return f"exactly {spec['min']:g}{unit}"
         return f"{spec['min']:g} to {spec['max']:g}{unit}"
     if "max" in spec:
         return f"at most {spec['max']:g}{unit}"

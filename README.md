@@ -32,7 +32,8 @@ vout and lifts the pass gate once that current passes about 27 mA.
 ## Results
 
 Every figure below comes from `signoff run signoff/ferrule.toml`, run by `make test` on commit
-6f534f3 on 2026-12-25, the same run as the datasheet's. Every block is drawn, and every bench
+35964f2 on 2026-12-25, the same run as the datasheet's. The blocks and their benches are as on
+commit 6f534f3, whose run gave the same figures. Every block is drawn, and every bench
 simulates the nine blocks from their layout, extracted with capacitance only. The model's row
 compares the model with the extracted blocks in the same run. Worst means
 the worst corner of tt, ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot
@@ -87,7 +88,28 @@ configuration, signoff/core.toml (kind analog), which passes DRC, LVS and its ro
 alone. The datasheet has the figures and the curves, each block's area and a picture of the
 drawn blocks, and the crossings record has the grid of 47 crossings of the ranges.
 
-Sign-off reports SIGNOFF PASS on both configurations, and only SIGNOFF PASS is signed off. Every
+### Hard macro
+
+The blocks are placed in one drawn cell, `ferrule`, 273.5 by 245.3 um (0.067 mm2, 1.12 wide to
+1 high), with every pin on met4 at the south edge in the schematic's port order and an abstract
+(LEF) beside the GDS. Its own configuration, signoff/macro.toml (kind analog), checks the cell
+whole with DRC, LVS against the schematic top and its blocks, the LEF check and a
+capacitance-only extraction, and runs the main rows on that whole extraction. In the same run:
+
+| Row of our own, whole extracted macro | Limit | Worst | At | Against the leaf blocks |
+|---|---|---|---|---|
+| PSR at 200 kHz, best code, 10 mA | at most -40 dB | -65.2 dB | tt | -0.22 to +0.06 dB |
+| PSR improvement from the bulk path | at least 10 dB | 17.9 dB | ss_cold | -0.06 to +0.21 dB |
+| Phase margin at 10 mA, 10 and 100 mOhm | at least 45 deg | 66.3 deg | ss_cold, 10 mOhm | -0.58 to -0.27 deg |
+
+The last column is the whole macro less the same bench on the leaf extractions at the same
+corner, the loop broken at the amplifier's input gates in both. The wiring between the blocks
+moves no main figure by more than 0.6 dB or 0.6 degrees, after the driver was turned over
+above the amplifier to keep the amplifier's output short (the note "Wiring between the
+blocks"). A swap of the amplifier's inputs in the top's wiring, planted as a fault, is refused
+by LVS.
+
+Sign-off reports SIGNOFF PASS on all three configurations, and only SIGNOFF PASS is signed off. Every
 row of the specification is built. What is not met stands in `signoff/pending`, which
 `make test` prints: two rows of our own at crossings of the ranges, each with its figure and
 its attempts.
@@ -96,7 +118,7 @@ its attempts.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and Icarus Verilog 13 (the
 d_cosim decoder runs through ngspice's ivlng), KLayout (it runs the drawing script), Magic and
-Netgen (signoff runs them on the drawn blocks), OpenVAF (it compiles the model), Yosys and
+Netgen (signoff runs them on the drawn blocks and the macro), OpenVAF (it compiles the model), Yosys and
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the decoder's flow, on sky130hd), the
 SKY130 kit under `$PDK_ROOT` (sky130A), and
 `signoff`, the project's sign-off command, whose last line is its verdict. `make` installs the
@@ -130,13 +152,13 @@ sit under a path without capitals.
 
 | Path | Contents |
 |---|---|
-| `layout/` | one drawing script a block with KLayout's database module, the drawing primitives they share in `draw.py`, and `blocks.py`, which draws them all |
+| `layout/` | one drawing script a block with KLayout's database module, the drawing primitives they share in `draw.py`, `blocks.py`, which draws them all, and `ferrule.py`, which places and straps them into the hard macro and writes its LEF |
 | `cells/` | one subcircuit a block (the seven of the plan, the minimum load and the current limit), the top `ferrule.spice`, and `gen_arrays.py`, which types out the pass array and the divider |
 | `rtl/` | `ferrule_testmode.sv` and its make fragment |
 | `model/` | the Verilog-A model and the subcircuit that gives it the macro's pins |
 | `flow/` | the decoder's flow settings, constraints and timing script |
 | `tb/` | the decoder's self-checking and reset testbenches |
 | `benches/` | ngspice decks, the d_cosim wrapper, the system stimulus and its generator, the block benches and rows that both configurations include, the crossings configuration |
-| `ferrule/` | measurements, the model's fit, the merging of extracted fingers and the flow's report reader in Python, tested in `tests/` |
-| `signoff/` | the sign-off configurations (the whole macro, and the drawn blocks alone), the copy of the locked limits, and the pending list |
+| `ferrule/` | measurements, the model's fit, the merging of extracted fingers, the loop break inside an extracted netlist and the flow's report reader in Python, tested in `tests/` |
+| `signoff/` | the sign-off configurations (the specification's rows on the leaf blocks, the drawn blocks alone, and the hard macro drawn and extracted whole), the copy of the locked limits, and the pending list |
 | `doc/` | datasheet with its generated table of rows, design review, crossings record, design notes, plots and their scripts |
