@@ -20,7 +20,7 @@ LAYERS = {
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
-    "met3_label": (70, 5), "met4_label": (71, 5), "met5_label": (72, 5),
+    "met3_label": (70, 5), "met4_label": (71, 5),
 }
 
 # all geometry in nm

@@ -58,6 +58,12 @@ from vin to vref, 0.02 fF from vin to ea_out and 1.0 fF from the gate to ea_out,
 0.88 fF lies inside the driver's own drawing. At the rejection's sensitivity (5 fF from vin to
 fb costs about 1.8 dB at tt), 0.25 fF is worth about 0.1 dB.
 
+ibias is the one quiet net that crosses the macro, since it biases five blocks from the bulk
+amplifier at the top to the power-good comparator at the bottom. It carries 4.7 fF to vin,
+4.8 fF to vout and 1.9 fF to the well, against the 20 kOhm or so of the bias diodes that hold
+it, so the supply reaches it about 78 dB down at 200 kHz. The PSR and improvement rows of the
+whole macro, within 0.22 dB of the leaf blocks', show that it costs nothing measurable.
+
 Faults of the first drawing
 ---------------------------
 
