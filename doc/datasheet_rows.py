@@ -53,12 +53,12 @@ def configuration(path):
     return specs, benches, cells
 
 
-def read_values(path):
-    """Values of each row at each corner, from signoff's values.csv."""
+def records(path):
+    """(row, place, value, unit) of every line of signoff's values.csv, the place being the corner with its parameters."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
-    values = {}
+    found = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -69,9 +69,15 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise ValueError(f"{path}: row {line['row']} at {line['where']}: "
                                  f"value '{line['value']}' is not a number") from None
-            corner = line["where"].split()[0]
-            values.setdefault(line["row"], {}).setdefault(corner, []).append(
-                (value, line.get("unit") or ""))
+            found.append((line["row"], line["where"], value, line.get("unit") or ""))
+    return found
+
+
+def read_values(path):
+    """Values of each row at each corner, from signoff's values.csv."""
+    values = {}
+    for row, where, value, unit in records(path):
+        values.setdefault(row, {}).setdefault(where.split()[0], []).append((value, unit))
     return values
 
 
@@ -176,12 +182,10 @@ COST_HEADER = """\
 
 
 def read_points(path):
-    """Each row's (place, value) pairs, the place being the corner with its parameters, from signoff's values.csv."""
-    read_values(path)
+    """Each row's (place, value) pairs, from signoff's values.csv."""
     places = {}
-    with Path(path).open(newline="") as handle:
-        for line in csv.DictReader(handle):
-            places.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    for row, where, value, _ in records(path):
+        places.setdefault(row, []).append((where, value))
     return places
 
 

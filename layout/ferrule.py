@@ -53,13 +53,15 @@ class Placed:
     def __init__(self, name, cell, trans):
         self.name, self.cell, self.trans = name, cell, trans
         self.box = cell.bbox().transformed(trans)
+        self.merged = {}
 
     def shapes(self, layer):
-        """The block's merged shapes on a drawing layer, in macro coordinates."""
-        index = self.cell.layout().find_layer(*LAYERS[layer])
-        if index is None:
-            return db.Region()
-        return db.Region(self.cell.begin_shapes_rec(index)).merged().transformed(self.trans)
+        """The block's merged shapes on a drawing layer, in macro coordinates, merged once a layer."""
+        if layer not in self.merged:
+            index = self.cell.layout().find_layer(*LAYERS[layer])
+            region = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
+            self.merged[layer] = region.merged().transformed(self.trans)
+        return self.merged[layer].dup()
 
     def port(self, net, layers=("met1", "met2", "met3")):
         """The polygon under the block's label for net, the label's layer and place."""
@@ -79,7 +81,6 @@ class Placed:
 
 class Macro:
     def __init__(self, layout):
-        self.layout = layout
         self.c = Cell(layout, "ferrule")
         self.blocks = {}
         self.nets = {}          # (layer, net) -> Region of the macro's own metal
