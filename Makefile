@@ -54,7 +54,7 @@ testmode: testmode-cosim decoder-bench
 # missed row, so its verdict is kept in the log and the tables still get written.
 JOBS ?= 8
 CROSSINGS_OUT ?= $(BUILD)/signoff/crossings
-CROSSING_BENCHES = psr pass bulk ea driver sink pgood noload short limit_loop startup brownout powerdown
+CROSSING_BENCHES = psr pass bulk ea driver sink pgood noload short limit_loop startup brownout powerdown powercycle
 CROSSINGS_TREE = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- cells benches layout || echo ", with uncommitted changes to its cells, benches or layout")
 
 crossings: netlists venv extract

@@ -16,6 +16,11 @@ xreservoir vss vmax vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32
 * bias off vmax, under 1 uA a branch at 1.8 V
 xbias nbias vss vmax vmax sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While reversed, vmax comes from vout, and when vin returns over a partly discharged output
+* it is a junction drop under vin, too low for the bias above. This one runs from vin then,
+* so the sinks pull detect down and the block lets go. Off in regulation, so the trip keeps
+* its bias.
+xbias_vin nbias reverse_b vin vmax sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparator
 * Each sense device sits in a well at its own source. The vout side carries two

@@ -20,6 +20,8 @@ PGOOD_WAIT = 10e-6
 # recovery: the final level is the mean of the last stretch, settled within 2% of it
 TAIL = 20e-6
 BAND = 0.02
+# pgood's window: vout above 93% of its level
+WINDOW = 0.93
 
 
 def edges(time, vin):
@@ -83,7 +85,7 @@ def pgood_fall(time, pgood, supply, fall):
 
 
 def recovery(time, vout, ireverse, rise, supply, pgood):
-    """Overshoot, settling within BAND, peak supply current and pgood's return after vin rises again."""
+    """Overshoot, settling within BAND, peak supply current, pgood before vout is in its window and pgood's return after vin rises again."""
     if time[-1] - rise < 2 * TAIL:
         raise ValueError(f"only {(time[-1] - rise) * 1e6:.3g} us after vin rises again")
     final = window_mean(time, vout, time[-1] - TAIL, time[-1])
@@ -94,17 +96,22 @@ def recovery(time, vout, ireverse, rise, supply, pgood):
     if len(outside) and outside[-1] == len(error) - 1:
         raise ValueError("vout ends outside its band")
 
+    # pgood while vout is still under its window after vin returns, printed where that happens
+    early = vout[after] < WINDOW * final
+    figures = {"pgood_early_v": float(np.max(pgood[after][early]))} if early.any() else {}
+
     high = pgood[after] > HIGH * supply
     if not high[-1]:
         raise ValueError("pgood is not high at the end of the run")
     dropped = np.nonzero(~high)[0]
     back = 0.0 if len(dropped) == 0 else float(time[after][dropped[-1] + 1] - rise)
-    return {
+    figures.update({
         "overshoot_pct": max(0.0, float(np.max(error)) / final * 100),
         "settle_us": settle * 1e6,
         "recovery_peak_ma": float(np.max(-ireverse[after])) * 1e3,
         "pgood_back_us": back * 1e6,
-    }
+    })
+    return figures
 
 
 def brownout(time, vin, vout, bulk, pgood, ireverse):

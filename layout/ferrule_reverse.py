@@ -14,6 +14,7 @@ REVERSE_MOS = {
     "xreservoir": ("n", "vss", "vmax", "vss", 8, 8, 1),
     "xbias": ("p", "nbias", "vss", "vmax", 0.42, 20, 1),
     "xbias_diode": ("n", "nbias", "nbias", "vss", 1, 4, 1),
+    "xbias_vin": ("p", "nbias", "reverse_b", "vin", 0.42, 8, 1),
 
     # comparator
     "xsense_in": ("p", "sense", "sense", "vin", 2, 1, 1),
@@ -71,7 +72,8 @@ def reverse_placement():
     """The long loads, the comparator and pgood NMOS, the PMOS on vin and vout, the logic and switches on vmax."""
     # The sense sinks share a vss column, and so do the bias diode and the hysteresis
     # unit. Regular devices stay out of the runs of lvt parts, which share one LVTN box,
-    # so the reservoir ends the NMOS and the two regular pull-ups end the vmax well.
+    # so the reservoir ends the NMOS and the two regular pull-ups sit between lvt runs of the
+    # vmax well. The vin bias ends that well, east of every pin that the macro reaches.
     return [
         ("p:vmax", [strip_part(BLOCK, ["xbias", "xlow_load2", "xlow_load1"])]),
         ("n", [strip_part(BLOCK, ["xbias_diode", "xsink_hys"])]
@@ -86,7 +88,8 @@ def reverse_placement():
                    + strips(["xselect_out", "xreverse_keep", "xgate_keep"], lvt=True)
                    + [strapped_part(BLOCK, name, lvt=True) for name in ("xgate_p", "xwell")]
                    + strips(["xwell_keep"], lvt=True)
-                   + strips(["xgate_up", "xwell_up"])),
+                   + strips(["xgate_up", "xwell_up"])
+                   + strips(["xbias_vin"], lvt=True)),
     ]
 
 

@@ -74,6 +74,31 @@ def test_worst_forward_bias_in_both_orders():
     assert figures["source_bias_v"] == pytest.approx(0.15, abs=1e-6)
 
 
+def sagging():
+    """vout down to 1.2 V through the dip, back at 1.5 V 38 us after vin returns; under 1.395 V until 146.7 us."""
+    return piecewise([(0, 1.5), (22, 1.5), (122, 1.2), (160, 1.5)])
+
+
+def glitches(first, second):
+    """pgood low through the dip with two short pulses while vout recovers, and a third once it is in its window."""
+    pgood = piecewise([(0, SUPPLY), (23, SUPPLY), (23.5, 0), (150, 0), (150.5, SUPPLY)])
+    for at, level in ((130, first), (140, second), (148, SUPPLY)):
+        pgood = np.maximum(pgood, piecewise([(0, 0), (at - 0.5, 0), (at, level), (at + 0.5, 0)]))
+    return pgood
+
+
+def test_pgood_early_worst_in_both_orders():
+    bulk = np.maximum(dip(), sagging()) - 0.05
+    assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(1.0, 0.5))["pgood_early_v"] == pytest.approx(1.0)
+    assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(0.5, 1.0))["pgood_early_v"] == pytest.approx(1.0)
+    # low through the recovery but for the pulse at 148 us, which is inside the window
+    assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(0, 0))["pgood_early_v"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pgood_early_absent_while_vout_stays_in_its_window():
+    assert "pgood_early_v" not in dip_run()
+
+
 def test_reverse_current_sign():
     # current drawn from the supply is negative and must not count as reverse current
     drawn = piecewise([(0, -0.01), (200, -0.01)])

@@ -73,7 +73,9 @@ Comparator. A diode-connected pfet with its source at vin and a pfet of the same
 its source at vout share a gate, and each carries a current sink. The vout side carries two
 sink units against the vin side's one, so it trips once vout is above vin by the offset that
 the ratio sets. The sinks are mirrored from a long pfet biased off vmax, so the block needs
-neither vin nor the bias pin. While ``reverse`` is high one unit of the vout side's sink is
+neither vin nor the bias pin to hold. While ``reverse`` is high a second pfet, lvt and gated by
+``reverse_b``, biases them from vin as well, because vmax then comes from vout and may be far
+under a returning vin (the note "Reverse blocking at vin's return"). While ``reverse`` is high one unit of the vout side's sink is
 switched off, so the comparator releases near 0 mV. Two lvt inverters on vmax square the
 output into ``reverse`` and ``reverse_b``. The block's own bench puts the trip at 37 to 64 mV
 and the release within 2.2 mV of 0 over the three corners.
@@ -120,6 +122,10 @@ Every case runs on the extracted blocks with 10 mA or 1 mA, 1 uF with 100 mOhm E
        as vin passes vout on the way up
    * - Power-down to 0 V in 10 us or 100 us, 1 mA and 10 mA
      - reverse trips near 1.5 V and holds while the load drains the output. vmax follows vout
+   * - Power-down to 0 V, then vin, vref and the bias back in 10 us with vout near 0.4 V
+       (10 mA with 200 us off, 1 mA with 2 ms off)
+     - reverse holds through the off time. As vin returns, the bias from vin wakes the
+       comparator, which lets go with vin at 0.6 to 0.8 V, and the output starts as at start-up
    * - Start-up, no load to 10 mA
      - vout starts at 0 and stays below vin, so the comparator never trips
    * - Short, limit and bulk off

@@ -34,8 +34,9 @@ ferrule_reverse protects the shared input. The gate and the well reach the pass 
 its two switches. Once vout rises above vin by 37 to 64 mV, as in a brown-out or a power-down
 of the input, its comparator opens both switches and pulls the gate and the well to vout, so
 the array conducts neither way and its drains do not forward-bias the well. It runs from the
-higher of vin and vout and holds pgood low meanwhile, and it lets go once vin is back above
-vout.
+higher of vin and vout and holds pgood low meanwhile. It lets go as vin comes back up to vout,
+and after a power-down that has let the output decay under about 0.7 V, once vin has reached
+0.6 to 0.9 V, where its comparator can decide.
 
 ## Results
 
@@ -162,7 +163,7 @@ Other targets:
 | `make psr CORNER=ss TEMP=125 VIN=1.8` | PSR bench at the configured corner of that process, at that temperature and supply |
 | `make corners` | every specification bench at every corner |
 | `make testmode` | decoder image for ngspice, then the decoder testbenches |
-| `make crossings` | each block bench, the PSR bench and the envelope's benches (no load, short, limit loop, start-up, brown-out, power-down) at the 47 crossings of the ranges, on the extracted blocks, recorded in `doc/crossings.md`, misses included |
+| `make crossings` | each block bench, the PSR bench and the envelope's benches (no load, short, limit loop, start-up, brown-out, power-down, power cycle) at the 47 crossings of the ranges, on the extracted blocks, recorded in `doc/crossings.md`, misses included |
 | `make gds` | every block drawn into `build/layout` |
 | `make macro` | the hard macro drawn from the blocks into `build/layout/ferrule.gds`, with its abstract `ferrule.lef` |
 | `make extract` | the drawn blocks matched and extracted with capacitance only, then the macro drawn and extracted whole, their parallel fingers merged into `build/merged`, which every bench simulates |
