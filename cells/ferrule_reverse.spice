@@ -24,11 +24,14 @@ xbias_vin nbias reverse_b vin vmax sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 a
 
 * comparator
 * Each sense device sits in a well at its own source. The vout side carries two
-* sink units against the vin side's one, so it trips with vout 37 to 64 mV above
+* sink units against the vin side's one, so it trips with vout 37 to 56 mV above
 * vin over the corners, the pair being in moderate inversion. One unit is switched
-* off while reverse is high, so it releases within a few millivolts of 0.
-xsense_in sense sense vin vin sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_out detect sense vout vout sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* off while reverse is high, so it releases once vin is 2 to 16 mV above vout.
+* The pair is lvt. With vin near 1 V at -40 C a regular vin side leaves its sink
+* in triode, and once the sinks are also biased from vin the block let go and
+* tripped again over and over as the supply fell.
+xsense_in sense sense vin vin sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_out detect sense vout vout sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_in sense nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_out detect nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_hys hys nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -79,8 +79,8 @@ def reverse_placement():
         ("n", [strip_part(BLOCK, ["xbias_diode", "xsink_hys"])]
               + strips(["xswitch_hys"]) + [strip_part(BLOCK, ["xsink_in", "xsink_out"])]
               + strips(["xlow_sense", "xpgood_n3", "xpgood_n2", "xpgood_n1", "xpgood_b_n"])),
-        ("p:vin", strips(["xpgood_b_p", "xpgood_p1", "xpgood_p2", "xpgood_p3", "xsense_in"])),
-        ("p:vout", strips(["xsense_out"])),
+        ("p:vin", strips(["xpgood_b_p", "xpgood_p1", "xpgood_p2", "xpgood_p3"]) + strips(["xsense_in"], lvt=True)),
+        ("p:vout", strips(["xsense_out"], lvt=True)),
         ("n", strips(["xsquare_n", "xreverse_n", "xreverse_hold", "xreverse_b_n", "xwell_n"], lvt=True)
               + [strapped_part(BLOCK, "xgate_n", lvt=True), strip_part(BLOCK, ["xreservoir"])]),
         ("p:vmax", strips(["xsquare_p", "xreverse_p"], lvt=True)

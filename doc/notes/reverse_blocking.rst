@@ -69,16 +69,16 @@ Supply selector. Two lvt pfets join vin and vout to vmax. The vin switch is on w
 ``reverse`` is low and the vout switch while it is high, and an 8 by 8 um nfet's gate holds
 vmax through the changeover.
 
-Comparator. A diode-connected pfet with its source at vin and a pfet of the same size with
+Comparator. A diode-connected lvt pfet with its source at vin and a pfet of the same size with
 its source at vout share a gate, and each carries a current sink. The vout side carries two
 sink units against the vin side's one, so it trips once vout is above vin by the offset that
 the ratio sets. The sinks are mirrored from a long pfet biased off vmax, so the block needs
 neither vin nor the bias pin to hold. While ``reverse`` is high a second pfet, lvt and gated by
 ``reverse_b``, biases them from vin as well, because vmax then comes from vout and may be far
 under a returning vin (the note "Reverse blocking at vin's return"). While ``reverse`` is high one unit of the vout side's sink is
-switched off, so the comparator releases near 0 mV. Two lvt inverters on vmax square the
-output into ``reverse`` and ``reverse_b``. The block's own bench puts the trip at 37 to 64 mV
-and the release within 2.2 mV of 0 over the three corners.
+switched off, so the comparator releases once vin is back above vout. Two lvt inverters on
+vmax square the output into ``reverse`` and ``reverse_b``. The block's own bench puts the trip
+at 37.7 to 55.3 mV and the release at vin 2.1 to 15.3 mV above vout over the three corners.
 
 Gate switch. A transmission gate of lvt devices (nfet 20 um, pfet 40 um) joins drive to gate,
 closed while ``reverse`` is low. Regular devices would leave a band near 0.9 V, where the gate
@@ -125,7 +125,7 @@ Every case runs on the extracted blocks with 10 mA or 1 mA, 1 uF with 100 mOhm E
    * - Power-down to 0 V, then vin, vref and the bias back in 10 us with vout near 0.4 V
        (10 mA with 200 us off, 1 mA with 2 ms off)
      - reverse holds through the off time. As vin returns, the bias from vin wakes the
-       comparator, which lets go with vin at 0.6 to 0.8 V, and the output starts as at start-up
+       comparator, which lets go with vin at 0.55 to 0.8 V, and the output starts as at start-up
    * - Start-up, no load to 10 mA
      - vout starts at 0 and stays below vin, so the comparator never trips
    * - Short, limit and bulk off

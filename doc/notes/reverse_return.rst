@@ -50,16 +50,44 @@ times of 30 us to 400 us at 10 mA (vout 1.15 to 0.1 V at the return).
      - at most 0.15 V at the three corners, but the trip rose to 91 mV at ff_hot, over the
        80 mV row (78 mV with two in series)
    * - A second bias pfet, lvt L 8 um, from vin, gated by ``reverse_b``, drawn
-     - at most 0.13 V at the three corners
+     - at most 0.13 V at the three corners, but see below
 
-The last is the fix. It is off in regulation, so the trip keeps its bias (36.9 to 63.7 mV on
-the block's own bench, as before) and the release stays within 2.1 mV of vin equal to vout.
-While reversed it biases the sinks from vin, so the comparator decides as soon as vin is high
-enough for its pair. With vout near 0.4 V the block lets go at vin 0.63 to 0.77 V, and with
-vout near 1 V within about 40 mV of vin equal to vout on the 10 us ramp. With vin at 0 it
-conducts a little from nbias into vin, which only weakens the sinks while the block holds.
-The same scratch runs on the drawn and extracted block read at most 0.13 V also at 1 mA with
-0.5 to 2 ms off, and with a 100 us return ramp at 10 and 1 mA.
+The last passed every power cycle, kept the trip, and went to ``make crossings`` (commit
+109b34a). There it broke the 100 us power-down at 10 mA at ff and sf, 1.95 V, -40 C, where
+vin passes under vout near 1.0 V. The block tripped, the new pfet then biased the sinks from
+vin, and the vin side's sink, whose regular sense device left it only 0.1 to 0.15 V, fell into
+triode, so the sinks won and the block let go. It tripped and let go every few microseconds
+until vin was near 0.7 V, with 0.29 V of drain-to-well bias and pgood at 1.06 V, against 0.07
+and 0.08 V and 3 mV before. Three more tries followed, on the same scratch decks and on those
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - The pfet gated by vmax in place of ``reverse_b``, so that it conducts only while vmax
+       trails vin
+     - The crossings held, but at L 8 um it was too weak (0.30 V at tt, 0.43 V at ss_cold), and
+       wide enough to work (3 by 0.5 um) it leaked at ff_hot with 0 V of VSG and moved the trip
+       to 118 to 159 mV
+   * - A stack of the two: the vmax-gated pfet, 3 by 0.5 um, over the ``reverse_b``-gated one
+     - Trip kept and the crossings held, but with vout near 1 V at the return, vin must pass
+       vmax by a threshold first, and the bias reached 0.27 to 0.30 V at ss_cold
+   * - The pfet gated by ``reverse_b``, with the sense pair lvt
+     - Trip 37.7 to 55.3 mV, crossings 0.054 and 0.057 V, power cycles at most 0.13 V
+
+The last is the fix. The new pfet is off in regulation, so the trip keeps its bias. While
+reversed it biases the sinks from vin as well, so the comparator decides as soon as vin is high
+enough for its pair. The lvt pair keeps the vin side's sink out of triode with vin near 1 V at
+-40 C, so the hold no longer gives way as vin falls. On its own bench the block trips with vout
+37.7 to 55.3 mV above vin and lets go once vin is 2.1 to 15.3 mV above vout (the lvt pair's
+output conductance puts the release late, which is the safe side). With vout near 0.4 V at the
+return it lets go at vin 0.55 to 0.8 V, and with vout near 1 V once vin is 20 to 90 mV above it on
+the 10 us ramp. With vin at 0 the pfet conducts a little from nbias into
+vin, which only weakens the sinks while the block holds. Scratch runs on the drawn and extracted
+block, at the three corners, with 30 us to 400 us off at 10 mA, 0.5 to 2 ms at 1 mA and 100 us
+return ramps, read at most 0.13 V of source-to-well bias.
 
 The power-cycle bench (10 mA with 200 us off, 1 mA with 2 ms off) keeps the case as rows of
 our own, and the planted fault reverse_release_bias_dropped removes the new pfet from the
