@@ -20,8 +20,8 @@ PGOOD_WAIT = 10e-6
 # recovery: the final level is the mean of the last stretch, settled within 2% of it
 TAIL = 20e-6
 BAND = 0.02
-# pgood's window: vout above 93% of its level
-WINDOW = 0.93
+# pgood must be low with vout under 90% of its level, its 93% window less the largest hysteresis
+WINDOW = 0.90
 
 
 def edges(time, vin):

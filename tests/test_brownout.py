@@ -75,7 +75,7 @@ def test_worst_forward_bias_in_both_orders():
 
 
 def sagging():
-    """vout down to 1.2 V through the dip, back at 1.5 V 38 us after vin returns; under 1.395 V until 146.7 us."""
+    """vout down to 1.2 V through the dip, back at 1.5 V 38 us after vin returns; under 1.35 V until 141 us."""
     return piecewise([(0, 1.5), (22, 1.5), (122, 1.2), (160, 1.5)])
 
 
@@ -91,7 +91,7 @@ def test_pgood_early_worst_in_both_orders():
     bulk = np.maximum(dip(), sagging()) - 0.05
     assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(1.0, 0.5))["pgood_early_v"] == pytest.approx(1.0)
     assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(0.5, 1.0))["pgood_early_v"] == pytest.approx(1.0)
-    # low through the recovery but for the pulse at 148 us, which is inside the window
+    # low through the recovery but for the pulse at 148 us, which comes once vout is back over 90%
     assert dip_run(vout=sagging(), bulk=bulk, pgood=glitches(0, 0))["pgood_early_v"] == pytest.approx(0.0, abs=1e-9)
 
 
