@@ -9,8 +9,8 @@ crossing of the ranges. A serial test mode switches the cancellation off and ste
 load sink, so that both can be measured on every part.
 
 Every figure here comes from ``signoff run`` of signoff/ferrule.toml, signoff/core.toml and
-signoff/macro.toml, run by ``make test`` (``.ci/run``) on a clean clone of commit 92cf8b1
-(2026-12-25), unless it names another run. Every bench simulates the blocks from
+signoff/macro.toml, run by ``make test`` (``.ci/run``) on a clean clone of commit ccc0043
+(2026-12-26), unless it names another run. Every bench simulates the blocks from
 their drawn layout, extracted with capacitance only, and the macro's own benches simulate the
 whole macro extracted as one cell. The model's figures come from its own bench in the same run,
 and the decoder's from Icarus and from OpenROAD in the same run.
@@ -143,13 +143,18 @@ Protection on a shared supply
 The input is shared with digital logic on an automotive supply, which dips during cranking
 and collapses at every power-down. ferrule_reverse sits between the driver and the pass gate
 and between the bulk amplifier and the pass well. In regulation its two switches are closed
-and it draws about 2 uA. Once vout rises above vin by 37 to 64 mV (its own bench over the three
+and it draws about 2 uA. Once vout rises above vin by 38 to 55 mV (its own bench over the three
 corners), it opens both switches and pulls the gate and the well to vout, so the array
 conducts neither way and its drains do not forward-bias the well. The block runs from the
 higher of vin and vout, so it holds with vin at 0, and keepers gated by vin hold the state
-at the end of a power-down once that supply is too low for its logic. It releases within
-a few millivolts of vin equal to vout, and the loop comes back from dropout through the current limit,
-as at start-up. Meanwhile it holds pgood low.
+at the end of a power-down once that supply is too low for its logic. While it is reversed
+its comparator is biased from vin as well, so that it can decide as soon as vin returns. It
+lets go once vin is back above vout, by 2 to 15 mV on a slow sweep (its own bench, at vin
+1.5 V and at the supply) and by 20 to 90 mV on a 10 us return over an output near 1 V. After
+a power-down that has let the output decay under about 0.7 V it lets go once vin reaches 0.5 to
+0.9 V, where the comparator can decide (scratch runs in the note "Reverse blocking at vin's
+return"). The loop then comes back from dropout through the current limit, as at start-up.
+While reversed the block holds pgood low.
 
 A brown-out from the supply to 1.2 V in 2 us, 100 us there and back in 2 us, at 10 mA:
 
@@ -157,13 +162,23 @@ A brown-out from the supply to 1.2 V in 2 us, 100 us there and back in 2 us, at 
 
 At 10 mA the load drains the output to vin within about 35 us, the block lets go and the
 output follows vin in dropout. At 1 mA the output stays above vin through the dip and the
-block holds until vin returns. The drains are forward-biased to the well by at most 0.19 V and
+block holds until vin returns. The drains are forward-biased to the well by at most 0.18 V and
 the sources by at most 0.13 V, the current back into vin from 10 us after vout passes vin is
-at most 0.22 mA (its peak as vin crosses vout is 18 to 23 mA at 10 mA and 1.3 to 4.2 mA at 1 mA), the output returns
+at most 0.22 mA (its peak as vin crosses vout is 13 to 23 mA at 10 mA and 0.9 to 2.7 mA at 1 mA), the output returns
 without overshoot within 23 us and draws at most 63 mA on the way back, and pgood falls within
 1.5 us of the dip and is back within 21 us of vin's return. A power-down of vin, vref and the
-bias to 0 in 10 or 100 us is held the same way. These are rows of our own at the three corners
-(the table of every row below) and over the crossings (the crossings record).
+bias to 0 in 10 or 100 us is held the same way, and so is vin's return after it. In the
+power-cycle bench all three come back in 10 us once the output has decayed to about 0.4 V
+(200 us off at 10 mA, 2 ms at 1 mA). The sources are then forward-biased by at most 0.13 V and
+the drains by at most 0.17 V, and the output settles within 65 us of the return. These are rows
+of our own at the three corners (the table of every row below) and over the crossings (the
+crossings record).
+
+pgood is not held low through that return. The power-good comparator decides against vref,
+which rises with vin, so for a few microseconds it reads a partly charged output as good. The
+power-cycle bench prints the highest pgood after the return while vout is under 90% of its
+level (pgood_early_v, below the falling threshold of pgood's window at every corner): 0.94,
+1.17 and 0.003 V at 10 mA (tt, ss_cold, ff_hot) and at most 0.35 V at 1 mA. No row judges it.
 
 A slow fall is not covered. Until the reverse current lifts vout above vin by the trip point
 across the array's resistance, the block does not see it. The design review's stand-in deck
@@ -376,7 +391,7 @@ The table below holds every row of the specification and every row of our own in
 supplies and mismatch samples. A row with both bounds, or with mismatch samples, shows its
 range. Source says what the bench simulates: the extracted blocks, one kit device, the model
 beside the extracted blocks, or the decoder (in Icarus, or routed by OpenROAD). The rows come
-from ``signoff run signoff/ferrule.toml`` on commit 92cf8b1, in the bench named in the last
+from ``signoff run signoff/ferrule.toml`` on commit ccc0043, in the bench named in the last
 column. Stretch rows gate nothing.
 
 .. include:: datasheet_rows.rst
@@ -390,9 +405,9 @@ Crossings and mismatch
 ----------------------
 
 ``make crossings`` runs the block benches, the psr bench and the envelope's benches (no load,
-short, limit loop, start-up, brown-out and power-down) at 47 crossings of the ranges, on the
-extracted blocks, outside CI (crossings record, run on the circuits and benches of commit
-92cf8b1). Over the grid:
+short, limit loop, start-up, brown-out, power-down and power cycle) at 47 crossings of the
+ranges, on the extracted blocks, outside CI (crossings record, run on the circuits and benches
+of commit ccc0043). Over the grid:
 
 .. list-table::
    :header-rows: 1
@@ -449,14 +464,22 @@ extracted blocks, outside CI (crossings record, run on the circuits and benches 
      - 79.2 deg
      - ss, 1.95 V, 125 C, passives low
      - 45 deg
-   * - Drain-to-well forward bias, brown-out and power-down
-     - 0.201 V
-     - ss, 1.95 V, 125 C, brown-out at 1 mA
+   * - Drain-to-well forward bias, brown-out, power-down and power cycle
+     - 0.195 V
+     - fs, 1.75 V, 125 C, power cycle at 1 mA
+     - 0.25 V
+   * - Source-to-well forward bias, brown-out, power-down and power cycle
+     - 0.189 V
+     - ff, 1.8 V, -40 C, brown-out at 10 mA
      - 0.25 V
    * - Supply current as the output recovers from the brown-out
-     - 78.0 mA
-     - sf, 1.95 V, -40 C, 1 mA
+     - 67.3 mA
+     - tt, 1.95 V, -40 C, 1 mA
      - 80 mA
+   * - Settling to 2% after the power cycle
+     - 67.0 us
+     - fs, 1.75 V, 125 C, 10 mA
+     - 250 us
    * - Error amplifier input pair VSD above Vdsat
      - 0.042 V (missed)
      - fs, 1.75 V, 125 C
@@ -562,7 +585,7 @@ Every block is drawn by a script of its own under layout/, on drawing primitives
 scripts share, and judged alone by ``signoff run signoff/core.toml``: Magic's DRC, netgen's
 LVS, a capacitance-only extraction and one row on each block. ``make extract`` merges the
 parallel fingers of each extracted netlist, and every bench of the sign-off simulates those
-ten netlists. In ``make test`` on commit 92cf8b1 all ten blocks are DRC and LVS clean and
+ten netlists. In ``make test`` on commit ccc0043 all ten blocks are DRC and LVS clean and
 meet their rows (the table of rows above). The blocks take these areas, as drawn, before the
 macro is assembled:
 
@@ -612,12 +635,12 @@ macro is assembled:
      - 3,926 um2
      - input pair common-centroid in a well at its tail, mirror units interleaved by pairs
    * - ferrule_reverse
-     - 196.5 x 18.5 um
-     - 3,631 um2
+     - 207.5 x 19.1 um
+     - 3,963 um2
      - one row of regions under its channel, the sensing pfets in wells at their own sources
    * - Sum
      -
-     - 49,220 um2
+     - 49,552 um2
      -
 
 The drawn blocks moved a few figures against their schematics. The phase margin fell by 3 to
@@ -631,7 +654,7 @@ Hard macro
 
 .. image:: macro.png
 
-The macro is one cell, ``ferrule``, 273.5 by 279.0 um (0.076 mm2, 0.98 wide to 1 high), in
+The macro is one cell, ``ferrule``, 273.5 by 279.6 um (0.076 mm2, 0.98 wide to 1 high), in
 which the ten drawn blocks take 65% of the area. layout/ferrule.py places them unchanged and
 joins them with met4 columns and met5 trunks at coordinates that it works out from each
 block's port tracks, and writes the abstract, build/layout/ferrule.lef (CLASS BLOCK, every
@@ -731,7 +754,7 @@ cells/ferrule.spice with its ten blocks, the LEF against the layout, and a capac
 extraction of the whole cell, whose merged netlist the macro's benches simulate. The loop
 bench breaks the loop at the amplifier's input gates inside that netlist, and a planted slip
 (the amplifier's inputs swapped in the top's wiring) is refused by LVS. In ``make test`` on
-commit 92cf8b1 the cell passes all of them, with these rows:
+commit ccc0043 the cell passes all of them, with these rows:
 
 .. include:: datasheet_macro_rows.rst
 
@@ -750,7 +773,7 @@ The curves come from ``make plots`` (doc/plots.py), which runs the benches of th
 configuration on the extracted blocks. The curves below, other than the brown-out's, and the
 model's plot were made on the circuits, benches and model of commit 6f534f3, before the reverse
 blocking was added, and were not drawn again. The brown-out's curves and the pictures of the
-drawn blocks and of the macro were made on commit 92cf8b1 by the same script's parts
+drawn blocks and of the macro were made on commit ccc0043 by the same script's parts
 (doc/plots.py's brown-out, and ``klayout -zz -r layout/blocks.py -rd png=doc/blocks.png -rd
 macro_png=doc/macro.png``).
 

@@ -575,7 +575,8 @@ record names.
      - bulk_output_resistance: 2.90 kOhm at that crossing (scratch run) and in the crossings
        record; model_psr_agreement at most 1.02 dB
 
-The first crossings run of the drawn block found two more, X1 and X2:
+The first crossings run of the drawn block found two more, X1 and X2, and a power cycle after
+it found X3:
 
 .. list-table::
    :header-rows: 1
@@ -597,6 +598,10 @@ The first crossings run of the drawn block found two more, X1 and X2:
        through the lvt vout switch of the selector and the lvt well keepers
      - The vout switch 1 um long, the well keeper 1 by 1 um, a regular well pull-up
      - noload_drift in the crossings record: 0.17 mV at that crossing
+   * - X3. Held at vin's return
+     - vout of 0.1 to 0.7 V starved the bias off vmax, 0.58 V at tt
+     - Vin bias while reversed, lvt sense pair (note "Reverse blocking at vin's return")
+     - powercycle_source_bias: 0.13 V, make test on ccc0043
 
 The block costs little in regulation. The best code's rejection at 1.8 V moves by at most
 0.2 dB at the three corners (-65.2, -66.6 and -68.0 dB against -65.3, -66.7 and -68.2 dB), and

@@ -31,17 +31,17 @@ leaks at 125 C. ferrule_limit senses the pass current with one finger whose drai
 vout and lifts the pass gate once that current passes about 27 mA.
 
 ferrule_reverse protects the shared input. The gate and the well reach the pass array through
-its two switches. Once vout rises above vin by 37 to 64 mV, as in a brown-out or a power-down
+its two switches. Once vout rises above vin by 38 to 55 mV, as in a brown-out or a power-down
 of the input, its comparator opens both switches and pulls the gate and the well to vout, so
 the array conducts neither way and its drains do not forward-bias the well. It runs from the
 higher of vin and vout and holds pgood low meanwhile. It lets go as vin comes back up to vout,
 and after a power-down that has let the output decay under about 0.7 V, once vin has reached
-0.6 to 0.9 V, where its comparator can decide.
+0.5 to 0.9 V, where its comparator can decide.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/ferrule.toml`, run by `make test` (`.ci/run`)
-on a clean clone of commit 92cf8b1 on 2026-12-25, the same run as the datasheet's. Every block is drawn, and every bench
+on a clean clone of commit ccc0043 on 2026-12-26, the same run as the datasheet's. Every block is drawn, and every bench
 simulates the ten blocks from their layout, extracted with capacitance only. The model's row
 compares the model with the extracted blocks in the same run. Worst means
 the worst corner of tt, ss_cold (ss, 1.75 V, -40 C, resistors and capacitors high) and ff_hot
@@ -58,7 +58,7 @@ the worst corner of tt, ss_cold (ss, 1.75 V, -40 C, resistors and capacitors hig
 | Start-up settling to 2% | at most 250 us | 74.5 us | ff_hot, 150 Ohm | 66.6 us | extracted blocks |
 | Start-up overshoot | at most 5% | 0.0% | every corner | 0.0% | extracted blocks |
 | Quiescent current | at most 140 uA | 75.8 uA | tt | 75.8 uA | extracted blocks |
-| Pass source-bulk forward bias, every bench of the specification | at most 0.25 V | 0.166 V | ss_cold, start-up | 0.071 V | extracted blocks |
+| Pass source-bulk forward bias, every bench of the specification | at most 0.25 V | 0.165 V | ss_cold, start-up | 0.071 V | extracted blocks |
 | Whole circuit with the decoder, output error | at most 3% | 0.61% | ff_hot | 0.31% | extracted blocks |
 | Model against transistors, PSR at 200 kHz | at most 3 dB | 1.02 dB | ss_cold, 1.8 V | 0.95 dB | model and extracted blocks |
 | Decoder testbench failures | 0 | 0 | | 0 | Icarus |
@@ -82,18 +82,25 @@ rows of our own at the three corners in the same run:
 
 The input may dip or collapse under a charged output, and the reverse blocking holds it, with
 rows of our own at the three corners in the same run, at 10 and 1 mA, for a brown-out to 1.2 V
-for 100 us and a power-down of vin, vref and the bias in 10 and 100 us:
+for 100 us, a power-down of vin, vref and the bias in 10 and 100 us, and a power cycle in which
+all three return in 10 us once the output has decayed to about 0.4 V:
 
 | Row of our own | Limit | Worst | At | Typical (tt) |
 |---|---|---|---|---|
-| Drain-to-well forward bias, brown-out and power-down | at most 0.25 V | 0.190 V | ff_hot, brown-out, 10 mA | 0.180 V |
-| Source-to-well forward bias, brown-out and power-down | at most 0.25 V | 0.132 V | ff_hot, brown-out, 10 mA | 0.117 V |
+| Drain-to-well forward bias, brown-out, power-down and power cycle | at most 0.25 V | 0.176 V | ff_hot, brown-out, 10 mA | 0.167 V |
+| Source-to-well forward bias, brown-out, power-down and power cycle | at most 0.25 V | 0.132 V | ff_hot, brown-out, 10 mA | 0.124 V |
 | Current back into vin, averaged from 10 us after vout passes vin | at most 1 mA | 0.22 mA | ff_hot, power-down, 1 mA | 0.0 mA |
-| Overshoot and settling to 2% after the brown-out | at most 5%, 250 us | 0.0%, 22.8 us | ss_cold, 10 mA | 0.0%, 18.5 us |
-| Supply current as the output recovers | at most 80 mA | 62.9 mA | ss_cold, 1 mA | 54.4 mA |
-| pgood low after the dip starts, back after vin returns | at most 10 us, 250 us | 1.49 us, 21.1 us | ff_hot, ss_cold | 1.29 us, 16.6 us |
-| pgood held low through the dip and the power-down | at most 0.35 V | 1.4 mV | ff_hot, power-down | 1.1 mV |
+| Overshoot and settling to 2% after the brown-out | at most 5%, 250 us | 0.0%, 22.8 us | ss_cold, 10 mA | 0.0%, 18.4 us |
+| Settling to 2% after the power cycle | at most 250 us | 64.7 us | ff_hot, 10 mA | 57.7 us |
+| Supply current as the output recovers from the brown-out | at most 80 mA | 63.1 mA | ss_cold, 1 mA | 50.6 mA |
+| pgood low after the dip starts, back after vin returns | at most 10 us, 250 us | 1.44 us, 21.1 us | ff_hot, ss_cold | 1.29 us, 16.6 us |
+| pgood held low through the dip and the power-down | at most 0.35 V | 2.3 mV | ss_cold, power-down | 1.2 mV |
 | Short-circuit current against the output path's rating at 125 C | at most 66 mA | 49.0 mA | ss_cold | 45.9 mA |
+
+pgood is not held low through the power cycle's return. The power-good comparator decides
+against vref, which rises with vin, so for a few microseconds it reads a partly charged output
+as good. The power-cycle bench prints pgood at up to 1.17 V (ss_cold, 10 mA) while vout is
+still under 90% of its level, and no row judges it.
 
 A leakage-tracking minimum load keeps the output within 3% with no load where the pass array
 leaks most (ff and 125 C), and a sensed current limit holds start-up and a short to the input

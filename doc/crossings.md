@@ -3,13 +3,13 @@
 `make crossings` runs each block's shortest bench once at every crossing of the
 specification's ranges, outside CI, with every block simulated from its drawn layout,
 extracted with capacitance only. It runs the configuration benches/crossings.toml with the benches
-psr, pass, bulk, ea, driver, sink, pgood, noload, short, limit_loop, startup, brownout, powerdown. The 47 crossings are five processes by three supplies (1.75, 1.8 and 1.95 V) by
+psr, pass, bulk, ea, driver, sink, pgood, noload, short, limit_loop, startup, brownout, powerdown, powercycle. The 47 crossings are five processes by three supplies (1.75, 1.8 and 1.95 V) by
 three temperatures (-40, 27 and 125 C), with resistors and capacitors high at ss and low at
 ff, and two more with the passives set against the transistors. Our own block and envelope
 rows and the specification's supply rejection and start-up rows are judged at each crossing's
 own supply, except the error amplifier's, which its bench takes at 1.75 V. Where the table says "on the schematic",
 signoff means that some of the bench's blocks are schematic netlists. The tables below are
-written by doc/crossings.py from that run, failures included. The run was made on commit 92cf8b1.
+written by doc/crossings.py from that run, failures included. The run was made on commit ccc0043.
 
 ## Rows
 
@@ -19,7 +19,7 @@ written by doc/crossings.py from that run, failures included. The run was made o
 | Driver current with 10 mA through the pass array | at most 300 | 102.53 | uA | ff_1v75_m40 | 53.193 | 102.53 | met |
 | Well below vin in steady state, pass array at 10 mA | at least 50, at most 110 | 53.112 | mV | ff_1v75_m40 | 53.112 | 78.318 | met |
 | Bulk amplifier output resistance at 200 kHz, into the pass well | at most 3 | 2.9008 | kOhm | ss_1v75_125 | 2.0481 | 2.9008 | met |
-| Phase of (vbulk - vin) / vin at 200 kHz, every code | at least -3, at most 3 | -2.8073 | deg | ss_1v75_125 | -2.8073 | 0.52924 | met |
+| Phase of (vbulk - vin) / vin at 200 kHz, every code | at least -3, at most 3 | -2.8077 | deg | ss_1v75_125 | -2.8077 | 0.52906 | met |
 | Bulk amplifier supply current | at most 40 | 37.666 | uA | ff_1v95_125 | 32.089 | 37.666 | met |
 | Test load sink at code 7, 8.75 mA within 15% | at least 7.4, at most 10.1 | 9.2149 | mA | ff_1v95_125 | 8.4379 | 9.2149 | met |
 | Test load sink leakage at code 0 | at most 1 | 0.0099455 | uA | sf_1v95_125 | 0.00014488 | 0.0099455 | met |
@@ -35,28 +35,31 @@ written by doc/crossings.py from that run, failures included. The run was made o
 | Output current into a 0.5 Ohm short, powered up into it, settled | at least 20, at most 80 | 36.141 | mA | ss_1v95_125 | 36.141 | 62.335 | met |
 | Output current into a 0.5 Ohm short, under the 66 mA that the pass array's buses and straps and the macro's supply straps carry at 125 C, from the technology LEF's density at 90 C scaled by Black's equation | at most 66 | 62.335 | mA | sf_1v75_m40 | 36.141 | 62.335 | met |
 | Output current that the limit allows with the output pulled down to 1.2 V, at least twice full load, so start-up into 10 mA settles | at least 20 | 24.47 | mA | fs_1v95_125 | 24.47 | 29.972 | met |
-| Phase margin of the current limit's loop while it limits into a 0.5 Ohm short, every code | at least 45 | 79.204 | deg | ss_1v95_125_passives_low | 79.204 | 83.591 | met |
-| Largest source-to-bulk forward bias of the pass device while powering up into the short | at most 0.25 | 0.18263 | V | sf_1v95_m40 | 0.056893 | 0.18263 | met |
-| Peak current drawn from vin during start-up, output capacitor charge included | at most 80 | 61.849 | mA | sf_1v75_m40 rload=150 | 35.482 | 61.849 | met |
+| Phase margin of the current limit's loop while it limits into a 0.5 Ohm short, every code | at least 45 | 79.203 | deg | ss_1v95_125_passives_low | 79.203 | 83.59 | met |
+| Largest source-to-bulk forward bias of the pass device while powering up into the short | at most 0.25 | 0.18211 | V | sf_1v95_m40 | 0.056893 | 0.18211 | met |
+| Peak current drawn from vin during start-up, output capacitor charge included | at most 80 | 61.833 | mA | sf_1v75_m40 rload=150 | 35.482 | 61.833 | met |
 | VSG of the current limit's clamp at 1.75 V and 10 mA, so that the limit stays off at full load | at most 0.2 | 0.097613 | V | ff_1v75_125 vdd=1.75 | 0.072476 | 0.097613 | met |
-| Largest drain-to-well forward bias of the pass array while vin dips from the supply to 1.2 V in 2 us, stays 100 us and returns in 2 us | at most 0.25 | 0.20103 | V | ss_1v95_125 rload=1500 | 0.14573 | 0.20103 | met |
-| Largest source-to-well forward bias of the pass array through the brown-out | at most 0.25 | 0.1423 | V | sf_1v95_m40 rload=1500 | 0.10654 | 0.1423 | met |
+| Largest drain-to-well forward bias of the pass array while vin dips from the supply to 1.2 V in 2 us, stays 100 us and returns in 2 us | at most 0.25 | 0.19246 | V | sf_1v95_125 rload=1500 | 0.14923 | 0.19246 | met |
+| Largest source-to-well forward bias of the pass array through the brown-out | at most 0.25 | 0.18851 | V | ff_1v8_m40 rload=150 | 0.10555 | 0.18851 | met |
 | Current back into vin, averaged from 10 us after vout passes vin to the end of the dip; its peak is printed as reverse_peak_ma | at most 1 | 0 | mA | tt_1v75_m40 rload=150 | 0 | 0 | met |
-| Output above its final level after vin returns | at most 5 | 1.2938e-06 | % | ss_1v95_125 rload=150 | 3.3208e-09 | 1.2938e-06 | met |
-| Time from the start of vin's return until vout stays within 2% of its final level | at most 250 | 25.598 | us | sf_1v95_m40 rload=150 | 2.8393 | 25.598 | met |
-| Peak current drawn from vin as the output recovers after the dip | at most 80 | 77.978 | mA | sf_1v95_m40 rload=1500 | 22.36 | 77.978 | met |
-| Time from the start of the dip until pgood is under 20% of the supply | at most 10 | 1.49 | us | tt_1v95_125 rload=150 | 1.14 | 1.49 | met |
-| Highest pgood from 10 us into the dip until vin returns | at most 0.35 | 0.0010733 | V | tt_1v8_125 rload=150 | 4.0388e-06 | 0.0010733 | met |
-| Time from the start of vin's return until pgood is above 80% of the supply for good | at most 250 | 23.71 | us | sf_1v95_m40 rload=150 | 0.91 | 23.71 | met |
-| Largest drain-to-well forward bias of the pass array while vin, the reference and the bias fall to 0 in 10 or 100 us | at most 0.25 | 0.1951 | V | fs_1v75_125 rload=150 tfall=1e-05 | 0.064088 | 0.1951 | met |
+| Output above its final level after vin returns | at most 5 | 1.2688e-06 | % | ss_1v95_125 rload=150 | 0 | 1.2688e-06 | met |
+| Time from the start of vin's return until vout stays within 2% of its final level | at most 250 | 25.564 | us | sf_1v95_m40 rload=150 | 2.6931 | 25.564 | met |
+| Peak current drawn from vin as the output recovers after the dip | at most 80 | 67.298 | mA | tt_1v95_m40 rload=1500 | 22.34 | 67.298 | met |
+| Time from the start of the dip until pgood is under 20% of the supply | at most 10 | 1.49 | us | ss_1v95_125 rload=150 | 1.14 | 1.49 | met |
+| Highest pgood from 10 us into the dip until vin returns | at most 0.35 | 0.0013327 | V | ff_1v75_27 rload=150 | 5.3064e-06 | 0.0013327 | met |
+| Time from the start of vin's return until pgood is above 80% of the supply for good | at most 250 | 23.66 | us | sf_1v95_m40 rload=150 | 0.81 | 23.66 | met |
+| Largest drain-to-well forward bias of the pass array while vin, the reference and the bias fall to 0 in 10 or 100 us | at most 0.25 | 0.19509 | V | fs_1v75_125 rload=150 tfall=1e-05 | 0.05414 | 0.19509 | met |
 | Largest source-to-well forward bias of the pass array through the power-down | at most 0.25 | 0.13552 | V | sf_1v95_125 rload=1500 tfall=1e-05 | 0.10201 | 0.13552 | met |
-| Current back into vin, averaged from 10 us after vout passes vin to the end of the run 280 us after the fall starts; its peak is printed as reverse_peak_ma | at most 1 | 0.22291 | mA | ff_1v95_125 rload=1500 tfall=1e-05 | 1.3847e-06 | 0.22291 | met |
-| Highest pgood from 10 us after vin drops under vout to the end of the run, with vin down to 0 | at most 0.35 | 0.0030301 | V | ff_1v8_125 rload=150 tfall=0.0001 | 1.2857e-06 | 0.0030301 | met |
-| PSR at 200 kHz, 10 mA, worse ESR end, best bulk code, at the corner's own supply | at most -40 | -58.426 | dB | ff_1v75_125 | -82.712 | -58.426 | met |
-| PSR gained by the bulk path at 200 kHz, at the corner's own supply | at least 10 | 17.029 | dB | ff_1v75_m40 | 17.029 | 37.905 | met |
-| Largest source-to-bulk forward bias in the PSR bench | at most 0.25 | 0.079246 | V | ss_1v95_125 | 2.5752e-08 | 0.079246 | met |
-| Start-up settling to within 2% of the final output, 150 Ohm and 15 kOhm loads | at most 250 | 77.148 | us | fs_1v75_125 rload=150 | 47.632 | 77.148 | met |
-| Output overshoot above its final value during start-up | at most 5 | 1.3558e-05 | % | ff_1v8_27 rload=15000 | 6.6477e-09 | 1.3558e-05 | met |
+| Current back into vin, averaged from 10 us after vout passes vin to the end of the run 280 us after the fall starts; its peak is printed as reverse_peak_ma | at most 1 | 0.22294 | mA | ff_1v95_125 rload=1500 tfall=1e-05 | 1.4034e-06 | 0.22294 | met |
+| Highest pgood from 10 us after vin drops under vout to the end of the run, with vin down to 0 | at most 0.35 | 0.0038273 | V | tt_1v95_m40 rload=150 tfall=0.0001 | 1.6003e-06 | 0.0038273 | met |
+| Largest source-to-well forward bias of the pass array while vin, the reference and the bias fall to 0, stay off until vout is near 0.4 V (200 us at 10 mA, 2 ms at 1 mA) and return in 10 us | at most 0.25 | 0.13552 | V | sf_1v95_125 rload=1500 | 0.10201 | 0.13552 | met |
+| Largest drain-to-well forward bias of the pass array through the power cycle | at most 0.25 | 0.19526 | V | fs_1v75_125 rload=1500 | 0.13174 | 0.19526 | met |
+| Time from the start of vin's return until vout stays within 2% of its final level | at most 250 | 66.996 | us | fs_1v75_125 rload=150 | 41.185 | 66.996 | met |
+| PSR at 200 kHz, 10 mA, worse ESR end, best bulk code, at the corner's own supply | at most -40 | -58.425 | dB | ff_1v75_125 | -82.709 | -58.425 | met |
+| PSR gained by the bulk path at 200 kHz, at the corner's own supply | at least 10 | 17.029 | dB | ff_1v75_m40 | 17.029 | 37.907 | met |
+| Largest source-to-bulk forward bias in the PSR bench | at most 0.25 | 0.079246 | V | ss_1v95_125 | 2.575e-08 | 0.079246 | met |
+| Start-up settling to within 2% of the final output, 150 Ohm and 15 kOhm loads | at most 250 | 77.148 | us | fs_1v75_125 rload=150 | 47.629 | 77.148 | met |
+| Output overshoot above its final value during start-up | at most 5 | 1.354e-05 | % | ff_1v8_27 rload=15000 | 3.3356e-09 | 1.354e-05 | met |
 
 ## Bulk gain at each crossing
 
@@ -110,7 +113,7 @@ ends. Rout and the phase are the bulk bench's, the phase the worst over the four
 | fs_1v75_m40 | 2 | -80.7 | 35.9 | 0.801 | 0.689 | 0.474, 0.626, 0.792, 1.014 | 2.37 | -1.02 |
 | fs_1v75_27 | 2 | -72.5 | 30.2 | 0.751 | 0.653 | 0.468, 0.614, 0.772, 0.979 | 2.44 | -1.27 |
 | fs_1v75_125 | 2 | -70.4 | 32.3 | 0.724 | 0.638 | 0.451, 0.586, 0.730, 0.915 | 2.57 | -1.73 |
-| fs_1v8_m40 | 2 | -74.2 | 28.8 | 0.770 | 0.661 | 0.477, 0.629, 0.797, 1.020 | 2.37 | -1.00 |
+| fs_1v8_m40 | 2 | -74.2 | 28.8 | 0.770 | 0.661 | 0.477, 0.629, 0.797, 1.020 | 2.37 | -1.01 |
 | fs_1v8_27 | 2 | -64.1 | 21.0 | 0.713 | 0.614 | 0.471, 0.618, 0.776, 0.986 | 2.44 | -1.25 |
 | fs_1v8_125 | 1 | -58.8 | 19.9 | 0.654 | 0.570 | 0.454, 0.591, 0.735, 0.922 | 2.57 | -1.71 |
 | fs_1v95_m40 | 2 | -66.1 | 19.8 | 0.731 | 0.627 | 0.483, 0.637, 0.806, 1.034 | 2.37 | -0.97 |
