@@ -27,9 +27,9 @@ xbias_vin nbias reverse_b vin vmax sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 a
 * sink units against the vin side's one, so it trips with vout 37 to 56 mV above
 * vin over the corners, the pair being in moderate inversion. One unit is switched
 * off while reverse is high, so it releases once vin is 2 to 16 mV above vout.
-* The pair is lvt. With vin near 1 V at -40 C a regular vin side leaves its sink
-* in triode, and once the sinks are also biased from vin the block let go and
-* tripped again over and over as the supply fell.
+* The pair is lvt, because with vin near 1 V at -40 C a regular vin side leaves its
+* sink in triode, and with the sinks also biased from vin while reversed the block
+* would then let go and trip again as the supply falls.
 xsense_in sense sense vin vin sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_out detect sense vout vout sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_in sense nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -120,7 +120,7 @@ drawn blocks, and the crossings record has the grid of 47 crossings of the range
 
 ### Hard macro
 
-The blocks are placed in one drawn cell, `ferrule`, 273.5 by 279.0 um (0.076 mm2, 0.98 wide to
+The blocks are placed in one drawn cell, `ferrule`, 273.5 by 279.6 um (0.076 mm2, 0.98 wide to
 1 high), with every pin on met4 at the south edge in the schematic's port order and an abstract
 (LEF) beside the GDS. Its own configuration, signoff/macro.toml (kind analog), checks the cell
 whole with DRC, LVS against the schematic top and its blocks, the LEF check and a
