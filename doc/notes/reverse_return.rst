@@ -57,8 +57,8 @@ The last passed every power cycle, kept the trip, and went to ``make crossings``
 vin passes under vout near 1.0 V. The block tripped, the new pfet then biased the sinks from
 vin, and the vin side's sink, whose regular sense device left it only 0.1 to 0.15 V, fell into
 triode, so the sinks won and the block let go. It tripped and let go every few microseconds
-until vin was near 0.7 V, with 0.29 V of drain-to-well bias and pgood at 1.06 V, against 0.07
-and 0.08 V and 3 mV before. Three more tries followed, on the same scratch decks and on those
+until vin was near 0.7 V, with up to 0.29 V of drain-to-well bias, against 0.07 and 0.08 V
+before, and pgood at up to 1.06 V. Three more tries followed, on the same scratch decks and on those
 crossings.
 
 .. list-table::
@@ -83,11 +83,14 @@ enough for its pair. The lvt pair keeps the vin side's sink out of triode with v
 -40 C, so the hold no longer gives way as vin falls. On its own bench the block trips with vout
 37.7 to 55.3 mV above vin and lets go once vin is 2.1 to 15.3 mV above vout (the lvt pair's
 output conductance puts the release late, which is the safe side). With vout near 0.4 V at the
-return it lets go at vin 0.55 to 0.8 V, and with vout near 1 V once vin is 20 to 90 mV above it on
-the 10 us ramp. With vin at 0 the pfet conducts a little from nbias into
-vin, which only weakens the sinks while the block holds. Scratch runs on the drawn and extracted
-block, at the three corners, with 30 us to 400 us off at 10 mA, 0.5 to 2 ms at 1 mA and 100 us
-return ramps, read at most 0.13 V of source-to-well bias.
+return it lets go at vin 0.55 to 0.8 V, and with vout near 1 V once vin is 20 to 90 mV above
+it on the 10 us ramp. With vin at 0 the pfet conducts a little from nbias into vin, which only
+weakens the sinks while the block holds. Scratch runs on the drawn and extracted block, at the
+three corners, with 30 us to 400 us off at 10 mA, 0.5 to 2 ms at 1 mA and 100 us return ramps,
+read at most 0.13 V of source-to-well bias. ``make crossings`` on commit ccc0043 holds every
+row of the brown-out, the power-down and the power cycle at all 47 crossings. The brown-out's
+source-to-well bias there rose from 0.142 to 0.189 V (ff, 1.8 V, -40 C, 10 mA), at the release
+in the dip, where the well passes back to the bulk amplifier.
 
 The power-cycle bench (10 mA with 200 us off, 1 mA with 2 ms off) keeps the case as rows of
 our own, and the planted fault reverse_release_bias_dropped removes the new pfet from the
@@ -98,7 +101,7 @@ pgood on the return
 
 Once the block lets go early, pgood follows the power-good comparator, which decides against
 vref. While vref ramps up with vin it sits below the tap of a partly charged output, so pgood
-reads good for a few microseconds with vout far under its window (0.94 V at tt and 1.18 V at
-ss_cold at 10 mA in the scratch runs). The hung block had held pgood low and hidden it. The
-power-cycle bench prints the highest pgood after vin's return while vout is under 93% of its
-level as pgood_early_v. No row judges it and this change does not mend it.
+reads good for a few microseconds with vout far under its window (0.94 V at tt and 1.17 V at
+ss_cold at 10 mA, ``make test`` on commit ccc0043). The hung block had held pgood low and hidden
+it. The power-cycle bench prints the highest pgood after vin's return while vout is under 90% of
+its level as pgood_early_v. No row judges it and this change does not mend it.
